@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------------
+* kq_allpass.spice -- CDTA first-order allpass section
+* ------------------------------------------------------------------------------
+
+.subckt kq_allpass in pin nin xp xn xo vref vctl bias vdd vss
+
+* ------------------------------------------------------------------------------
+* Allpass passives
+* ------------------------------------------------------------------------------
+* R and C meet at in. The trim bank sits in parallel with C, in to nin.
+XR    in   pin  vss  rppd w=1u l=61.5u                 $ 16 kOhm, 61.5 sq at 260 Ohm/sq
+XC    in   nin       cap_cmim w=70.2u l=70.2u          $ 7.4 pF fixed part
+
+* ------------------------------------------------------------------------------
+* Follower gate bias
+* ------------------------------------------------------------------------------
+* vb sits one follower VGS above 0.30 V, so pin and nin rest at 0.30 V.
+XMPb  vb   bias vdd  vdd  sg13_lv_pmos w=4u  l=2u      $ 10 uA unit copy
+XMb1  vb   vb   vbx  vss  sg13_lv_nmos w=5u  l=1u      $ follower replica at 2 uA/um
+XRb   vbx  vss  vss  rppd w=0.5u l=57.7u               $ 30 kOhm, 0.30 V at 10 uA
+
+* ------------------------------------------------------------------------------
+* p input, flipped voltage follower
+* ------------------------------------------------------------------------------
+XMPp  ap   bias vdd  vdd  sg13_lv_pmos w=8u  l=2u      $ 20 uA, above the 7 uA peak of Ip
+XM1p  ap   vb   pin  vss  sg13_lv_nmos w=10u l=1u      $ follower, gm1 ro1 sets Rin
+XM2p  pin  ap   vss  vss  sg13_lv_nmos w=3u  l=3u      $ strong inversion, VGS 0.58 V keeps M1p saturated
+XM3p  z    ap   vss  vss  sg13_lv_nmos w=3u  l=3u      $ Ib + Ip into z, matched to M2p
+
+* ------------------------------------------------------------------------------
+* n input, flipped voltage follower and PMOS mirror
+* ------------------------------------------------------------------------------
+XMPn  an   bias vdd  vdd  sg13_lv_pmos w=8u  l=2u      $ 20 uA, as the p side
+XM1n  an   vb   nin  vss  sg13_lv_nmos w=10u l=1u      $ follower, as M1p
+XM2n  nin  an   vss  vss  sg13_lv_nmos w=3u  l=3u      $ as M2p
+XM3n  nm   an   vss  vss  sg13_lv_nmos w=3u  l=3u      $ Ib + In, matched to M2n
+XMPd  nm   nm   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ low VSG leaves z headroom
+XMPc  z    nm   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ Ib + In out of z, so Iz = In - Ip
+
+* ------------------------------------------------------------------------------
+* z node
+* ------------------------------------------------------------------------------
+XRz   z    vref vss  rppd w=1u l=38.5u                 $ 10 kOhm, z swing 100 mV peak
+
+* ------------------------------------------------------------------------------
+* Degenerated pair with split tails
+* ------------------------------------------------------------------------------
+* Split tails carry no DC in the degeneration resistor, which saves headroom.
+XMa   d1   z    sa   vss  sg13_lv_nmos w=20u l=1u ng=2 $ gm/ID near 18, 1/gm about 2.8 kOhm
+XMb   d2   vref sb   vss  sg13_lv_nmos w=20u l=1u ng=2 $ matched to XMa
+XRd   sa   sb   vss  rppd w=1u l=36u                   $ 9.4 kOhm, 4.7 kOhm per side
+XMta  sa   vctl ta   vss  sg13_lv_nmos w=2u  l=1u      $ half of the 40 uA tail
+XRta  ta   vss  vss  rppd w=1u l=30u                   $ 8 kOhm, vctl to current mostly resistive
+XMtb  sb   vctl tb   vss  sg13_lv_nmos w=2u  l=1u      $ other half
+XRtb  tb   vss  vss  rppd w=1u l=30u                   $ as XRta
+
+* ------------------------------------------------------------------------------
+* Pair loads and output copies
+* ------------------------------------------------------------------------------
+XML1  d1   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1, low VSG keeps the pair saturated
+XML2  d2   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2
+XMC1  c1   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1 into the NMOS diode for x+ and xo
+XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 into the NMOS diode for x-
+XMN1  c1   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ gm/ID near 18, saturated at 0.19 V
+XMN2  c2   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ as XMN1
+
+* Cascode gate
+* The copies under the cascodes sit at the diode's own VDS, so the x- offset
+* that would bias the peak detector stays small.
+XMPk  vcn  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
+XMKc  vcn  vcn  vk   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica, 1 uA/um as the cascodes
+XMKd  vk   vk   vss  vss  sg13_lv_nmos w=7u  l=1u      $ mirror replica, 0.7 uA/um as XMN1
+
+* x+ = i2 - i1, non-inverting since Iz = In - Ip
+* No cascode here: the next input swings down to 0.19 V.
+XMXp  xp   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 out
+XMXn  xp   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i1 in
+
+* x- = i1 - i2
+XMYp  xn   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1 out
+XMYk  xn   vcn  yk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
+XMYn  yk   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i2 in
+
+* xo = 5 (i2 - i1), in phase with x+, on its own branch
+XMOp  xo   d2   vdd  vdd  sg13_lv_pmos w=100u l=1u ng=10 $ 5 times XML2
+XMOk  xo   vcn  ok   vss  sg13_lv_nmos w=100u l=0.5u ng=10 $ cascode
+XMOn  ok   c1   vss  vss  sg13_lv_nmos w=100u l=1u ng=10 $ 5 times XMN1
+
+.ends kq_allpass
