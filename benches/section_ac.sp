@@ -60,6 +60,18 @@ Vlai    lai   half  0
 Rlbq    b_xo  lbq   1k
 Vlbq    lbq   half  0
 
+* ------------------------------------------------------------------------------
+* Lone passives
+* ------------------------------------------------------------------------------
+* The same R, fixed C and bank unit as the sections, read alone, so the pull
+* is taken against this corner's own R and C.
+Vpr     pr   0  dc 0 ac 1
+XRp     pr   0  0  rppd w=1u l=61.5u
+Vpc     pc   0  dc 0 ac 1
+XCp     pc   0     cap_cmim w=70.2u l=70.2u
+Vpu     pu   0  dc 0 ac 1
+XCu     pu   0     cap_cmim w=7.3u l=7.3u
+
 .control
 set num_threads=1
 op
@@ -218,8 +230,12 @@ if $rbest < 1
   let r = 1/r
 end
 let amp_match_pct = 100*(r - 1)
-let fideal0 = 1/(2*pi*16e3*7.4e-12)
-let fideal63 = 1/(2*pi*16e3*(7.4e-12 + 63*80e-15))
+ac lin 1 1meg 1meg
+let rlone = 1/mag(i(vpr))
+let cfixed = mag(i(vpc))/(2*pi*1e6)
+let cunit = mag(i(vpu))/(2*pi*1e6)
+let fideal0 = 1/(2*pi*rlone*cfixed)
+let fideal63 = 1/(2*pi*rlone*(cfixed + 63*cunit))
 let pull_code0_pct = 100*($f0/fideal0 - 1)
 let pull_code63_pct = 100*($f63/fideal63 - 1)
 echo "code = $&code_v"

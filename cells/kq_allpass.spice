@@ -64,21 +64,27 @@ XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 into the NMOS diode 
 XMN1  c1   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ gm/ID near 18, saturated at 0.19 V
 XMN2  c2   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ as XMN1
 
-* Cascode gate
-* The copies under the cascodes sit at the diode's own VDS, so the x- offset
-* that would bias the peak detector stays small.
+* Cascode gates
+* vcn holds the copies under the xo cascode at the diode's own VDS. vcl sits
+* lower, so the x+ and x- cascodes stay saturated while the next input node
+* swings down to 0.19 V.
 XMPk  vcn  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMKc  vcn  vcn  vk   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica, 1 uA/um as the cascodes
 XMKd  vk   vk   vss  vss  sg13_lv_nmos w=7u  l=1u      $ mirror replica, 0.7 uA/um as XMN1
+XMPl  vcl  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
+XMLc  vcl  vcl  vl   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica
+XRl   vl   vss  vss  rppd w=0.5u l=41u                 $ 21 kOhm, copies at 0.11 V VDS
 
 * x+ = i2 - i1, non-inverting since Iz = In - Ip
-* No cascode here: the next input swings down to 0.19 V.
+* Both loop outputs carry the same cascode, so their output resistance
+* against the next section's R and C is the same and the two gains match.
 XMXp  xp   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 out
-XMXn  xp   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i1 in
+XMXk  xp   vcl  xk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
+XMXn  xk   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i1 in
 
 * x- = i1 - i2
 XMYp  xn   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1 out
-XMYk  xn   vcn  yk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
+XMYk  xn   vcl  yk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
 XMYn  yk   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i2 in
 
 * xo = 5 (i2 - i1), in phase with x+, on its own branch

@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# Makefile -- kaza-quad simulation, trim, sign-off and tests
+# ------------------------------------------------------------------------------
+
+CORNER  ?= tt
+CONFIG  := signoff/kaza_quad.toml
+PYTHON  ?= python3
+STAMP   := build/.python-deps
+
+.PHONY: all sim trim section loops layout model datasheet gmid test signoff check clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+$(STAMP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------------------
+
+sim: $(STAMP)
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+trim: $(STAMP)
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+section: $(STAMP)
+	signoff sim $(CONFIG) section_ac --corner $(CORNER)
+
+loops: $(STAMP)
+	signoff sim $(CONFIG) loops --corner $(CORNER)
+
+gmid: $(STAMP)
+	$(PYTHON) -m kaza_quad.gmid
+
+# ------------------------------------------------------------------------------
+# Parts not built yet
+# ------------------------------------------------------------------------------
+# Each stops with an error, so nothing reads a missing result as a pass.
+
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	@cat signoff/pending
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build .pytest_cache
