@@ -1,3 +1,4 @@
+kaza-quad whole-macro oscillator, enable, disable and enable again
 * ------------------------------------------------------------------------------
 * osc.sp -- whole-macro transient with a disable and second enable
 * ------------------------------------------------------------------------------
@@ -49,7 +50,7 @@ Vlq     lq    half  0
 .control
 set num_threads=1
 save i(Vli) i(Vlq) i(Vdd) v(en)
-tran 10n 151u 0 10n
+tran 10n 161u 0 10n
 let iout = i(Vli)
 let qout = i(Vlq)
 let idd = -i(Vdd)
