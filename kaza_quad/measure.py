@@ -20,7 +20,7 @@ STEADY_TOLERANCE   = 0.02
 STARTUP_FRACTION   = 0.9
 HARMONIC_COUNT     = 9
 POINTS_PER_CYCLE   = 128
-COLUMNS            = 5
+OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd", "en": "en", "ven": "en"}
 MIN_ROWS           = 300
 HYSTERESIS_RATIO   = 0.25
 GATE_HYSTERESIS_A  = 0.05 * AMP_TARGET_A
@@ -66,19 +66,13 @@ class Waveforms:
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+def load_columns(path, vectors, min_rows=MIN_ROWS):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-
-def load_osc(path):
-    """Read an osc.dat written by wrdata with wr_singlescale and wr_vecnames."""
+    vectors maps each header name to the key it is returned under. Columns
+    are taken by name, so a reordered wrdata list still reads right.
+    """
     path = Path(path)
-    if path.is_dir():
-        path = path / "osc.dat"
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -91,20 +85,22 @@ def load_osc(path):
         raise WaveformError(f"{path}: empty file")
 
     # header
+    count = len(set(vectors.values()))
     number, names = lines[0]
-    if len(names) != COLUMNS or any(_is_number(name) for name in names):
-        raise WaveformError(f"{path} line {number}: expected a header of {COLUMNS} vector names, found {' '.join(names)!r}")
+    keys = [vectors.get(name.lower()) for name in names]
+    if len(names) != count or keys[0] != "t" or None in keys or len(set(keys)) != count:
+        raise WaveformError(f"{path} line {number}: expected a header of {count} names from {' '.join(vectors)}, time first, found {' '.join(names)!r}")
 
     # rows
     rows = []
     for number, fields in lines[1:]:
-        if len(fields) != COLUMNS:
-            raise WaveformError(f"{path} line {number}: {len(fields)} fields, {COLUMNS} expected")
+        if len(fields) != count:
+            raise WaveformError(f"{path} line {number}: {len(fields)} fields, {count} expected")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise WaveformError(f"{path} line {number}: non-numeric field in {' '.join(fields)!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, COLUMNS)
+    data = np.array(rows, dtype=float).reshape(-1, count)
     if not np.all(np.isfinite(data)):
         row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
         raise WaveformError(f"{path} line {lines[row + 1][0]}: value is not finite")
@@ -114,11 +110,19 @@ def load_osc(path):
     if np.any(steps <= 0):
         row = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise WaveformError(f"{path} line {lines[row + 1][0]}: time does not increase")
-    if len(data) < MIN_ROWS:
-        raise WaveformError(f"{path}: {len(data)} rows, at least {MIN_ROWS} expected")
+    if len(data) < min_rows:
+        raise WaveformError(f"{path}: {len(data)} rows, at least {min_rows} expected")
 
-    t, iout, qout, idd, en = data.T
-    return Waveforms(path, names, t, iout, qout, idd, en)
+    return {"names": names, **dict(zip(keys, data.T))}
+
+
+def load_osc(path):
+    """Read an osc.dat, or the osc.dat in a folder."""
+    path = Path(path)
+    if path.is_dir():
+        path = path / "osc.dat"
+    columns = load_columns(path, OSC_VECTORS)
+    return Waveforms(path, columns["names"], columns["t"], columns["iout"], columns["qout"], columns["idd"], columns["en"])
 
 
 # ------------------------------------------------------------------------------
@@ -258,7 +262,7 @@ def thd_of(phasors):
 
 
 def envelope(t, x, f_hz, start, stop):
-    """Fundamental amplitude over a sliding one-period window, by its end time."""
+    """Fundamental amplitude over a sliding one-period window, by its centre time."""
     period = 1 / f_hz
     step = period / POINTS_PER_CYCLE
     count = int(math.floor((stop - start) / step)) + 1
@@ -268,7 +272,9 @@ def envelope(t, x, f_hz, start, stop):
     mixed = resample(t, x, grid) * np.exp(-2j * math.pi * f_hz * grid)
     running = np.concatenate(([0], np.cumsum(mixed)))
     sums = running[POINTS_PER_CYCLE:] - running[:-POINTS_PER_CYCLE]
-    return grid[:len(sums)] + period, 2 * np.abs(sums) / POINTS_PER_CYCLE
+    # Time each window by its centre. Timing it by its end reads a rising
+    # envelope half a period late.
+    return grid[:len(sums)] + 0.5 * (period - step), 2 * np.abs(sums) / POINTS_PER_CYCLE
 
 
 def cycle_envelope(t, x, f_hz, start, stop):
@@ -425,13 +431,26 @@ def check_sustained(t, iout, qout, en=None):
     if amplitude <= 0.5 * AMP_TARGET_A * 1e6:
         raise NoOscillation(f"no sustained oscillation: iout amplitude {amplitude:.2f} uA in the last 10 us, more than half the {AMP_TARGET_A * 1e6:g} uA target needed")
 
-    # steady envelope
+    # The ripple window must follow the last enable, or a start-up would be
+    # read as ripple and a short record would slip past the drift check.
+    first = stop - RIPPLE_SPAN_S
+    if en is not None:
+        edge = enable_windows(t, en)[-1][0]
+        if first < edge:
+            raise MeasurementError(f"the record ends {(stop - edge) * 1e6:.2f} us after the last enable, at least {RIPPLE_SPAN_S * 1e6:g} us needed")
+    elif first < t[0]:
+        raise MeasurementError(f"the record is shorter than the {RIPPLE_SPAN_S * 1e6:g} us ripple window")
+
+    # Steady envelope, against the window before and the first window of the
+    # ripple span. A loop gain of 0.9997 loses only 1 % in 10 us but 5 % in 50 us.
     for name, x in (("iout", iout), ("qout", qout)):
         last = amp_ua(t, x, stop, f_hz=f_hz)
-        before = amp_ua(t, x, stop - SETTLED_SPAN_S, f_hz=f_hz)
-        change = abs(last - before) / before if before > 0 else math.inf
-        if change > STEADY_TOLERANCE:
-            raise NoOscillation(f"no sustained oscillation: {name} amplitude moved {100 * change:.2f} % between the last two 10 us windows, at most {100 * STEADY_TOLERANCE:g} % allowed")
+        for label, end in (("the window before", stop - SETTLED_SPAN_S),
+                           (f"the window {(RIPPLE_SPAN_S - SETTLED_SPAN_S) * 1e6:g} us before", first + SETTLED_SPAN_S)):
+            before = amp_ua(t, x, end, f_hz=f_hz)
+            change = abs(last - before) / before if before > 0 else math.inf
+            if change > STEADY_TOLERANCE:
+                raise NoOscillation(f"no sustained oscillation: {name} amplitude in the last 10 us moved {100 * change:.2f} % from {label}, at most {100 * STEADY_TOLERANCE:g} % allowed")
 
     # every earlier enable settled before its disable
     if en is not None:

@@ -42,7 +42,7 @@ def main(argv=None):
         print(_plain(f"osc: {error}"), file=sys.stderr)
         return 2
     except MeasurementError as error:
-        print(_plain(error))
+        print(_plain(f"osc: {error}"), file=sys.stderr)
         return 1
     except Exception as error:
         traceback.print_exc()

@@ -1,0 +1,8 @@
+# First enable starts slower than the second, so it sets the start-up figure
+base = "osc_known_pair.toml"
+
+[envelope]
+centre_us = [16.0, 12.0]
+
+[expect]
+startup_us = 19.2958

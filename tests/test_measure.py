@@ -1,0 +1,195 @@
+# ------------------------------------------------------------------------------
+# test_measure.py -- oscillator measurements on known waveforms
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from kaza_quad import measure, osc
+from kaza_quad.measure import (MeasurementError, NoOscillation, WaveformError,
+                               count_frequency, env_ripple_pct, load_osc, measure_osc)
+
+FIGURE_LINE = re.compile(r"^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+")
+
+
+def _check_figures(figures, case):
+    expect = case["expect"]
+    tolerance = case["tolerance"]
+    assert list(figures) == list(measure.FIGURES)
+    for name, value in expect.items():
+        assert figures[name] == pytest.approx(value, abs=tolerance[name]), name
+
+
+def _printed(text):
+    return [line for line in text.splitlines() if FIGURE_LINE.match(line)]
+
+
+# ------------------------------------------------------------------------------
+# Known pair
+# ------------------------------------------------------------------------------
+
+def test_known_pair(osc_case):
+    waves, case = osc_case("osc_known_pair.toml")
+    _check_figures(measure_osc(waves), case)
+
+
+def test_known_pair_through_main(osc_file, capsys):
+    path, case = osc_file("osc_known_pair.toml")
+    assert osc.main([str(path)]) == 0
+    lines = _printed(capsys.readouterr().out)
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in lines}
+    assert list(figures) == list(measure.FIGURES)
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["freq_mhz"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_swapped_pair_reads_minus_90(osc_case):
+    waves, case = osc_case("osc_swapped.toml")
+    figures = measure_osc(waves)
+    _check_figures(figures, case)
+    assert not 80.0 <= figures["iq_phase_deg"] <= 100.0
+
+
+def test_first_enable_slower_sets_startup(osc_case):
+    waves, case = osc_case("osc_first_enable_slower.toml")
+    _check_figures(measure_osc(waves), case)
+
+
+# ------------------------------------------------------------------------------
+# Worse of I and Q
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["osc_i_larger.toml", "osc_q_larger.toml"])
+def test_unequal_outputs_take_the_worse(osc_case, name):
+    waves, case = osc_case(name)
+    _check_figures(measure_osc(waves), case)
+
+
+# ------------------------------------------------------------------------------
+# Sustained-oscillation gate
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["osc_ringdown.toml", "osc_slow_ringdown.toml", "osc_flat.toml"])
+def test_no_oscillation_prints_nothing(osc_case, osc_file, capsys, name):
+    waves, _ = osc_case(name)
+    with pytest.raises(NoOscillation):
+        measure_osc(waves)
+
+    path, _ = osc_file(name)
+    assert osc.main([str(path)]) != 0
+    captured = capsys.readouterr()
+    assert _printed(captured.out) == []
+    assert _printed(captured.err) == []
+
+
+def test_slow_ringdown_ends_in_range(osc_case):
+    # The slow ring-down would pass the amplitude rows, so only the gate stops it.
+    waves, _ = osc_case("osc_slow_ringdown.toml")
+    amplitude = measure.amp_ua(waves.t, waves.iout)
+    assert 42.5 < amplitude < 57.5
+
+
+# ------------------------------------------------------------------------------
+# Envelope ripple
+# ------------------------------------------------------------------------------
+
+def test_ripple_over_the_long_window(osc_case):
+    waves, case = osc_case("osc_ripple.toml")
+    ripple = env_ripple_pct(waves.t, waves.iout, waves.qout)
+    assert ripple == pytest.approx(case["expect"]["env_ripple_pct"], abs=case["tolerance"]["env_ripple_pct"])
+
+    # a 10 us window on a crest reads far less
+    crest = env_ripple_pct(waves.t, waves.iout, waves.qout, t_stop=85e-6 + 17.5e-6, span=10e-6)
+    assert crest < 2.0
+
+
+def test_ripple_window_must_follow_the_enable(osc_case):
+    waves, _ = osc_case("osc_known_pair.toml")
+    short = waves.t <= 100e-6
+    for name in ("t", "iout", "qout", "idd", "en"):
+        setattr(waves, name, getattr(waves, name)[short])
+    with pytest.raises(MeasurementError):
+        measure_osc(waves)
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def test_missing_file(tmp_path, capsys):
+    with pytest.raises(WaveformError):
+        load_osc(tmp_path / "osc.dat")
+    assert osc.main([str(tmp_path / "osc.dat")]) != 0
+    assert _printed(capsys.readouterr().out) == []
+
+
+@pytest.mark.parametrize("name", [
+    "garbled_text.dat", "garbled_columns.dat", "garbled_time.dat",
+    "garbled_header.dat", "garbled_short.dat", "empty.dat",
+])
+def test_garbled_file(name, capsys):
+    with pytest.raises(WaveformError):
+        load_osc(CASES / name)
+    assert osc.main([str(CASES / name)]) != 0
+    assert _printed(capsys.readouterr().out) == []
+
+
+def test_columns_read_by_name(osc_case, tmp_path):
+    waves, _ = osc_case("osc_known_pair.toml")
+    data = np.column_stack((waves.t, waves.qout, waves.iout, waves.en, waves.idd))
+    lines = [" time qout iout ven idd"] + [" ".join(f"{x: .8e}" for x in row) for row in data]
+    (tmp_path / "osc.dat").write_text("\n".join(lines) + "\n")
+    loaded = load_osc(tmp_path)
+    assert np.allclose(loaded.iout, waves.iout, rtol=1e-7, atol=1e-15)
+    assert np.allclose(loaded.en, waves.en, rtol=1e-7)
+
+
+# ------------------------------------------------------------------------------
+# Reciprocal counter
+# ------------------------------------------------------------------------------
+
+def _count_case():
+    with open(CASES / "count_sine.toml", "rb") as handle:
+        case = tomllib.load(handle)
+    step = case["step_ns"] * 1e-9
+    stop = case["stop_us"] * 1e-6
+    t = np.arange(0.0, stop + step / 2, step)
+    phase = math.radians(case["phase_deg"])
+    x = case["offset_ua"] * 1e-6 + case["amp_ua"] * 1e-6 * np.sin(2 * math.pi * case["freq_hz"] * t + phase)
+    return t, x, case
+
+
+def test_count_frequency_known_sine():
+    t, x, case = _count_case()
+    f_hz = case["freq_hz"]
+    reference = measure.REFERENCE_CLOCK_HZ
+
+    # exact rising crossings of the mean, the last 21 of the record
+    phase = math.radians(case["phase_deg"])
+    crossings = (np.arange(200) - phase / (2 * math.pi)) / f_hz
+    crossings = crossings[(crossings > 0) & (crossings <= t[-1])][-21:]
+    ticks = math.floor(crossings[-1] * reference) - math.floor(crossings[0] * reference)
+    expected = 20 * reference / ticks
+
+    counted = count_frequency(t, x)
+    assert counted == pytest.approx(expected, rel=1e-9)
+    assert counted == pytest.approx(f_hz, rel=1.1 / ticks)
+
+
+def test_count_frequency_other_reference():
+    t, x, case = _count_case()
+    assert count_frequency(t, x, f_ref_hz=96e6) == pytest.approx(case["freq_hz"], rel=1e-3)
+
+
+def test_count_frequency_needs_cycles():
+    t, x, _ = _count_case()
+    short = t <= 30e-6
+    with pytest.raises(MeasurementError):
+        count_frequency(t[short], x[short])
+    with pytest.raises(MeasurementError):
+        count_frequency(t, np.full_like(t, 1e-6))
