@@ -1,3 +1,4 @@
+kaza-quad section AC, loop broken at section A input
 * ------------------------------------------------------------------------------
 * section_ac.sp -- broken-loop angle and gain of the two sections
 * ------------------------------------------------------------------------------
