@@ -7,7 +7,7 @@ CONFIG  := signoff/kaza_quad.toml
 PYTHON  ?= python3
 STAMP   := build/.python-deps
 
-.PHONY: all sim trim section loops layout model datasheet gmid test signoff check clean
+.PHONY: all sim trim section loops agc layout model datasheet gmid test signoff check clean
 
 all: check
 
@@ -35,6 +35,9 @@ section: $(STAMP)
 
 loops: $(STAMP)
 	signoff sim $(CONFIG) loops --corner $(CORNER)
+
+agc: $(STAMP)
+	signoff sim $(CONFIG) agc --corner $(CORNER)
 
 gmid: $(STAMP)
 	$(PYTHON) -m kaza_quad.gmid

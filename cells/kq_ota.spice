@@ -34,11 +34,9 @@ XMFc  out    fo   vdd    vdd  sg13_lv_pmos w=0.5u l=24u     $ sources it into ou
 * ------------------------------------------------------------------------------
 * The capacitor is MIM because an lv MOS capacitor of this size leaks about
 * 100 nA through its gate, more than the OTA can deliver.
-XRz   out    c    vss    rppd w=0.5u l=1540u                $ 800 kOhm, zero near 10 kHz
-XCi1  c      vss         cap_cmim w=58u l=58u               $ 5 pF each, 20 pF in all
+XRz   out    c    vss    rppd w=0.5u l=1540u                $ 800 kOhm, zero near 20 kHz
+XCi1  c      vss         cap_cmim w=58u l=58u               $ 5 pF each, 10 pF in all
 XCi2  c      vss         cap_cmim w=58u l=58u               $ as XCi1
-XCi3  c      vss         cap_cmim w=58u l=58u               $ as XCi1
-XCi4  c      vss         cap_cmim w=58u l=58u               $ as XCi1
 XCr   out    vss         cap_cmim w=18u l=18u               $ 0.5 pF, ripple pole near 400 kHz
 
 * ------------------------------------------------------------------------------
@@ -80,7 +78,7 @@ XMKm  kq     kd   vss    vss  sg13_lv_nmos w=2u   l=2u      $ as XMKd
 * still leaks about 1 nA from the capacitor at ff and 85 C.
 XMQp  kqb    kq   vdd    vdd  sg13_lv_pmos w=0.5u l=1u      $ long, kq moves slowly
 XMQn  kqb    kq   vss    vss  sg13_lv_nmos w=0.5u l=1u      $ as XMQp
-XMPd  vss    kqb  c      vdd  sg13_lv_pmos w=2u   l=4u      $ about 1 uA from the integrating capacitor
+XMPd  vss    kqb  c      vdd  sg13_lv_pmos w=0.5u l=12u     $ about 0.13 uA, trims the overshoot without undershoot
 
 * ------------------------------------------------------------------------------
 * Preset window
@@ -103,9 +101,9 @@ XMBn2 bn     tmb  vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
 * ------------------------------------------------------------------------------
 * Preset level
 * ------------------------------------------------------------------------------
-* Eight 2.7 uA copies give 22 uA, 1.3 times the typical tail current; change the
+* Seven 2.7 uA copies give 19 uA, 1.1 times the typical tail current; change the
 * count to move the preset. They run only inside the window.
-XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u   $ supply switch, drops a few mV at 22 uA
+XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u   $ supply switch, drops a few mV at 19 uA
 XMS1  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
 XMS2  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
 XMS3  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
@@ -113,7 +111,6 @@ XMS4  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 
 XMS5  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
 XMS6  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
 XMS7  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS8  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
 XMSr  p      p    ps     vss  sg13_lv_nmos w=2u   l=1u      $ tail replica
 XRSr  ps     vss  vss    rppd w=1u   l=30u                  $ 8 kOhm, as the tail
 * PMOS switches only: the preset is above 0.6 V, where they pass well, and an

@@ -20,7 +20,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - A proportional amplitude loop leaves a static amplitude error of the gain error over the loop gain, and a 10 % spread of Rz moves the amplitude by a large factor.
      - high
      - Type-2 loop in kq_ota (integrating capacitor, series-resistor zero), vctl preset and clamps, fast pull-down on overshoot.
-     - osc at every corner: amp_i, amp_q, startup, agc_stability.
+     - osc at every corner: amp_i, amp_q, startup, agc_stability; agc at every corner: agc_margin (phase margin of the amplitude loop, at least 60 degrees).
    * - R2
      - en falls with the hold capacitor charged. The next enable starts with the detector already at full amplitude, so the loop may never start.
      - high
@@ -70,7 +70,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - A 20 kHz envelope oscillation of 10 % peak to peak reads below 1 % in a 10 us window centred on a crest, so agc_stability passes an unstable amplitude loop.
      - medium
      - env_ripple_pct is taken over the last 60 us of a run that settles first, and the amplitude loop's phase margin is printed at each corner.
-     - osc (env_ripple_pct over 60 us), tests/test_measure.py (20 kHz ringing case).
+     - osc (env_ripple_pct over the 60 us after settling), agc (crossover and phase margin by voltage injection at vctl, row agc_margin), tests/test_measure.py (20 kHz ringing case) and tests/test_agc.py.
    * - R12
      - ready is a fixed count of a reference clock whose frequency is never stated, so a faster clock raises ready before the amplitude settles.
      - medium

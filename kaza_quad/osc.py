@@ -1,15 +1,18 @@
 # ------------------------------------------------------------------------------
-# osc.py -- figures of the whole-macro oscillator bench
+# osc.py -- whole-macro oscillator bench at the trimmed code
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 import traceback
 from pathlib import Path
 
 from kaza_quad.measure import MeasurementError, WaveformError, load_osc, measure_osc
+from kaza_quad.trim import ROOT, TrimError, run_at_code, setting
 
-USAGE = "usage: python3 -m kaza_quad.osc [osc.dat or its folder], default $SIGNOFF_DIR/osc.dat"
+OSC_DECK = ROOT / "benches" / "osc.sp"
+
+USAGE = """usage: python3 -m kaza_quad.osc            command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
+       python3 -m kaza_quad.osc osc.dat    figures of one waveform file (or of the osc.dat in a folder)"""
 
 
 def _plain(text):
@@ -18,30 +21,41 @@ def _plain(text):
     return str(text).replace("=", " is ")
 
 
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+def run_bench(folder, header, netlist):
+    """The whole macro at the corner, at the code that its production trim gives."""
+    # Code 28 runs near 0.85 MHz at ss, too slow for the nine-cycle gate, so
+    # every corner runs at its own trimmed code.
+    code, printed = run_at_code(OSC_DECK, folder, header, netlist)
+    figures = {"code": code}
+    figures.update(printed)
+    figures.update(measure_osc(load_osc(Path(folder) / OSC_DECK.stem / "osc.dat")))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) > 1 or any(arg.startswith("-") for arg in args):
         print(USAGE, file=sys.stderr)
         return 2
 
-    # waveform file
-    if args:
-        path = Path(args[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "osc.dat"
-    else:
-        print("osc: no waveform file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        print(USAGE, file=sys.stderr)
-        return 2
-
     # figures, printed only when all of them are valid
-    figures = {}
     try:
-        figures = measure_osc(load_osc(path))
+        if args:
+            figures = measure_osc(load_osc(Path(args[0])))
+        else:
+            figures = run_bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
     except WaveformError as error:
         print(_plain(f"osc: {error}"), file=sys.stderr)
         return 2
-    except MeasurementError as error:
+    except (MeasurementError, TrimError) as error:
         print(_plain(f"osc: {error}"), file=sys.stderr)
         return 1
     except Exception as error:
@@ -50,7 +64,7 @@ def main(argv=None):
         return 2
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

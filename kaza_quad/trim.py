@@ -123,8 +123,9 @@ def error_pct_of(f_hz, target_hz=TARGET_HZ):
 # Deck assembly and runs
 # ------------------------------------------------------------------------------
 
-def deck_text(bench, header, netlist, code=None):
-    """A bench with the corner's header and cells, held at 27 C and 1.2 V."""
+def deck_text(bench, header, netlist, code=None, at_trim_point=True):
+    """A bench with the corner's header and cells, held at 27 C and 1.2 V
+    unless at_trim_point is false, when it keeps the corner's own."""
     lines = Path(bench).read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     if code is not None:
@@ -135,14 +136,8 @@ def deck_text(bench, header, netlist, code=None):
 
     # The header sets the corner's own temperature and supply. The later
     # lines win in ngspice, so the trim runs at 27 C and 1.2 V at every corner.
-    return "\n".join([
-        lines[0],
-        f".include {header}",
-        f".include {netlist}",
-        f".temp {TRIM_TEMP_C}",
-        f".param vdd={TRIM_VDD_V}",
-        body,
-    ]) + "\n"
+    trim_point = [f".temp {TRIM_TEMP_C}", f".param vdd={TRIM_VDD_V}"] if at_trim_point else []
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *trim_point, body]) + "\n"
 
 
 def run_spice(deck, folder):
@@ -207,7 +202,30 @@ def transient_error_pct(code, header, netlist, folder):
 # Command bench
 # ------------------------------------------------------------------------------
 
-def _setting(name):
+def coarse_search(folder, header, netlist):
+    """Code from the zero-phase frequency of the broken loop, with the AC figures."""
+    ac = run_spice(deck_text(AC_DECK, header, netlist), Path(folder) / "ac")
+    for name in ("code", "f_code_hz", "f_centre_hz"):
+        if name not in ac:
+            raise TrimError(f"the AC search printed no {name}")
+    coarse = int(round(ac["code"]))
+    _check_code(coarse)
+    return coarse, ac
+
+
+def run_at_code(deck, folder, header, netlist):
+    """Run deck at the corner's own temperature and supply, with the code that
+    the coarse search lands at 27 C and 1.2 V on the corner's process.
+
+    Returns (code, the deck's printed figures). The deck runs in folder/NAME,
+    NAME being the deck's file name without its suffix.
+    """
+    code, _ = coarse_search(folder, header, netlist)
+    printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
+    return code, printed
+
+
+def setting(name):
     value = os.environ.get(name)
     if not value:
         raise TrimError(f"{name} is not set")
@@ -219,12 +237,7 @@ def trim(folder, header, netlist):
     folder = Path(folder)
 
     # coarse search on the zero-phase frequency
-    ac = run_spice(deck_text(AC_DECK, header, netlist), folder / "ac")
-    for name in ("code", "f_code_hz", "f_centre_hz"):
-        if name not in ac:
-            raise TrimError(f"the AC search printed no {name}")
-    coarse = int(round(ac["code"]))
-    _check_code(coarse)
+    coarse, ac = coarse_search(folder, header, netlist)
 
     # transients at the code and its neighbours, and on
     errors = {}
@@ -253,7 +266,7 @@ def main(argv=None):
         print("usage: python3 -m kaza_quad.trim, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
         return 2
     try:
-        figures = trim(_setting("SIGNOFF_DIR"), _setting("SIGNOFF_HEADER"), _setting("SIGNOFF_NETLIST"))
+        figures = trim(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
     except (TrimError, MeasurementError, WaveformError) as failure:
         # The runner reads every 'name = number' line, so no message may hold one.
         print(f"trim: no figure, {str(failure).replace('=', ' is ')}", file=sys.stderr)

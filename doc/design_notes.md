@@ -17,3 +17,25 @@ The first netlist named the output i1 - i2 as x+, which inverts at DC because Iz
 ## 4 Unequal x+ and x- gains
 
 The section AC bench at ff read an I-to-Q amplitude mismatch of 3.2 % with no device mismatch at all, and an angle of 88.9 degrees at typical. The x- output had a cascode and the x+ output had none, so x+ lost about 6 % of its current into the next section's R and C (about 13 kOhm at 1 MHz) and x+ and x- had different gains and phases. With unity loop gain forced by the bench, that difference shows up directly as amplitude mismatch. The fix puts the same NMOS cascode on both loop outputs, biased from a second, lower replica (vcl, copies at 0.11 V VDS), so the cascodes stay saturated down to the 0.19 V low point of the next input. The mismatch fell to 0.26 % (tt), 0.24 % (ss) and 0.70 % (ff) and the angle to 90.1 to 90.3 degrees in the section AC bench with a stand-in bias (schematic, nominal devices). The cascodes added parasitic capacitance, so the typical code moved from 31 to 25.
+
+## 5 Amplitude loop start-up and slow settling
+
+The first kq_ota preset vctl with eight 2.7 uA copies (22 uA, 1.3 times the typical tail), pulled vctl down through a 1 uA device once vpk passed vset by about 10 %, and integrated with 0.12 uS on 20 pF. In the osc bench at tt (code 28) the envelope overshot to 88 uA at 10 us, the pull-down took vctl 55 mV below its operating point, and the amplitude fell to 11 uA. The integrator could then deliver only 15 nA into 20 pF, so the envelope took about 90 us to return and was still rising 2.96 % per 50 us at the end of the run. The sustained-oscillation gate rejected the run and no figure was printed.
+
+The attempts that followed are listed below. Each was run with the osc bench (whole macro, at the corner's trim code) and, from the third on, with the agc bench (amplitude-loop gain by voltage injection at vctl). Ripple is env_ripple_pct, the envelope's peak-to-peak over the last 60 us.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | six preset copies | preset vctl 0.558 V against an operating point of 0.588 V, start-up 36.5 us at tt; at ss the first enable never started (0.599 V against 0.648 V) |
+| 2 | eight copies, pull-down cut to about 0.2 uA (w = 0.5 um, l = 8 um) | start-up 5.3 us at tt, but a tail of about 20 us after the overshoot, ripple 0.63 % at tt and a 4.8 % drift at ff |
+| 3 | as 2, OTA outputs scaled 10:1 (0.47 uS) and the integrating capacitor halved to 10 pF | start-up 3.9 us (tt) and 2.4 us (ff), ripple 0.27 % (tt) and 0.07 % (ff), but the loop crossed over at 105 kHz with 24 degrees of margin (tt) |
+| 4 | as 3, OTA outputs back at 40:1 (0.12 uS) | 34 kHz and 65 degrees at tt, ripple 0.17 % (tt), 1.39 % (ss) and 0.39 % (ff) |
+| 5 | as 4, seven copies and the pull-down at l = 20 um | ripple 0.02 % (tt), 0.75 % (ss) and 1.31 % (ff) |
+| 6 | as 4, eight copies and the pull-down at l = 20 um | ripple 0.98 % at ss |
+| 7 | as 4, seven copies and the pull-down at l = 12 um (about 0.13 uA) | ripple 0.15 % (tt), 0.37 % (ss) and 0.66 % (ff); margin 65, 115 and 88 degrees at 34, 16 and 30 kHz (tt, ss, ff) |
+
+The tail in attempt 2 is the closed-loop pole that sits next to the integrator's zero. The envelope is not a pure integrator, because the pair compresses the amplitude, so the loop is close to type 1 (the agc bench reads about -100 degrees at 12.5 kHz at tt) and that pole settles at about Rz C. Halving C moved the zero from 10 to 20 kHz and shortened the tail. Raising gm as well put the crossover among the envelope and detector poles near 100 to 200 kHz, where the phase falls fast. With gm back at 0.12 uS the remaining tail comes from the start-up overshoot. A strong pull-down drives the integrating capacitor below its operating point at ss, and a weak one leaves the overshoot standing for 15 us at ff, where the preset lies furthest above the operating point. Attempt 7 is the design. At ff the start-up still overshoots to about 110 uA for 15 us, and the ripple figure moves by several tenths of a percent with small changes of the pull-down, so the agc_stability row has less margin than its figures suggest.
+
+## 6 Whole-macro bench too slow at ss
+
+At code 28 the ss corner runs near 0.85 MHz, so the last 10 us of the osc bench hold only eight whole cycles and the sustained-oscillation gate, which needs nine, rejected the run. The bench now finds the corner's trim code first, on the broken loop's zero-phase frequency at 27 C and 1.2 V as the production trim does, and runs the whole macro at the corner's own temperature and supply with that code (codes 25, 6 and 50 at tt, ss and ff). The agc bench does the same.
