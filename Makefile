@@ -7,7 +7,7 @@ CONFIG  := signoff/kaza_quad.toml
 PYTHON  ?= python3
 STAMP   := build/.python-deps
 
-.PHONY: all sim trim section loops agc layout model datasheet gmid test signoff check clean
+.PHONY: all sim trim section loops agc results layout model datasheet gmid test signoff check clean
 
 all: check
 
@@ -38,6 +38,16 @@ loops: $(STAMP)
 
 agc: $(STAMP)
 	signoff sim $(CONFIG) agc --corner $(CORNER)
+
+# Every bench at every corner, then the README's results table. A missed row
+# still leaves its values, so the table shows misses too.
+results: $(STAMP)
+	mkdir -p build/results
+	for bench in osc section_ac loops agc trim; do \
+	  signoff sim $(CONFIG) $$bench; \
+	  cp build/signoff/kaza_quad.sim.$$bench/spec/values.csv build/results/$$bench.csv || exit 1; \
+	done
+	$(PYTHON) -m kaza_quad.results README.md build/results/*.csv
 
 gmid: $(STAMP)
 	$(PYTHON) -m kaza_quad.gmid

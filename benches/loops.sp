@@ -64,35 +64,37 @@ Idn     vdd    dn     20u
 * Follower gate bias
 * ------------------------------------------------------------------------------
 XMPb    vb     bias   vdd    vdd    sg13_lv_pmos w=4u l=2u $ copy kq_allpass.XMPb
-XMb1    vb     vb     vbx    0      sg13_lv_nmos w=5u l=1u $ copy kq_allpass.XMb1
+XMb1    vb     vb     vbx    0      sg13_lv_nmos w=6.7u l=1u $ copy kq_allpass.XMb1
 XRb     vbx    0      0      rppd   w=0.5u l=57.7u         $ copy kq_allpass.XRb
 
 * ------------------------------------------------------------------------------
 * p input, broken at ap (drv_p to gate_p)
 * ------------------------------------------------------------------------------
-XMPp    drv_p  bias   vdd    vdd    sg13_lv_pmos w=8u l=2u $ copy kq_allpass.XMPp
-XM1p    drv_p  vb     pin    0      sg13_lv_nmos w=10u l=1u $ copy kq_allpass.XM1p
-XM2p    pin    gate_p 0      0      sg13_lv_nmos w=3u l=3u $ copy kq_allpass.XM2p
-XM3p    z      gate_p 0      0      sg13_lv_nmos w=3u l=3u $ copy kq_allpass.XM3p
+XMPp    drv_p  bias   vdd    vdd    sg13_lv_pmos w=12u l=2u $ copy kq_allpass.XMPp
+XM1p    drv_p  vb     pin    0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM1p
+XM2p    pin    gate_p 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM2p
+XM3p    p3     gate_p 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM3p
+XM4p    z      vb     p3     0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM4p
 Vinjp   gate_p drv_p  dc     0      ac     0
 Iinjp   0      drv_p  dc     0      ac     0
 
 * ------------------------------------------------------------------------------
 * n input and PMOS mirror, broken at an (drv_n to gate_n)
 * ------------------------------------------------------------------------------
-XMPn    drv_n  bias   vdd    vdd    sg13_lv_pmos w=8u l=2u $ copy kq_allpass.XMPn
-XM1n    drv_n  vb     nin    0      sg13_lv_nmos w=10u l=1u $ copy kq_allpass.XM1n
-XM2n    nin    gate_n 0      0      sg13_lv_nmos w=3u l=3u $ copy kq_allpass.XM2n
-XM3n    nm     gate_n 0      0      sg13_lv_nmos w=3u l=3u $ copy kq_allpass.XM3n
-XMPd    nm     nm     vdd    vdd    sg13_lv_pmos w=20u l=1u ng=2 $ copy kq_allpass.XMPd
-XMPc    z      nm     vdd    vdd    sg13_lv_pmos w=20u l=1u ng=2 $ copy kq_allpass.XMPc
+XMPn    drv_n  bias   vdd    vdd    sg13_lv_pmos w=12u l=2u $ copy kq_allpass.XMPn
+XM1n    drv_n  vb     nin    0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM1n
+XM2n    nin    gate_n 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM2n
+XM3n    n3     gate_n 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM3n
+XM4n    nm     vb     n3     0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM4n
+XMPd    nm     nm     vdd    vdd    sg13_lv_pmos w=80u l=2u ng=8 $ copy kq_allpass.XMPd
+XMPc    z      nm     vdd    vdd    sg13_lv_pmos w=80u l=2u ng=8 $ copy kq_allpass.XMPc
 Vinjn   gate_n drv_n  dc     0      ac     0
 Iinjn   0      drv_n  dc     0      ac     0
 
 * ------------------------------------------------------------------------------
 * z node
 * ------------------------------------------------------------------------------
-XRz     z      vref   0      rppd   w=1u   l=38.5u         $ copy kq_allpass.XRz
+XRz     z      vref   0      rppd   w=1u   l=43.1u         $ copy kq_allpass.XRz
 XMa     vdd    z      sa     0      sg13_lv_nmos w=20u l=1u ng=2 $ copy kq_allpass.XMa
 XMta    sa     vctl   ta     0      sg13_lv_nmos w=2u l=1u $ copy kq_allpass.XMta
 XRta    ta     0      0      rppd   w=1u   l=30u           $ copy kq_allpass.XRta

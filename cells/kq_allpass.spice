@@ -16,31 +16,33 @@ XC    in   nin       cap_cmim w=70.2u l=70.2u          $ 7.4 pF fixed part
 * ------------------------------------------------------------------------------
 * vb sits one follower VGS above 0.30 V, so pin and nin rest at 0.30 V.
 XMPb  vb   bias vdd  vdd  sg13_lv_pmos w=4u  l=2u      $ 10 uA unit copy
-XMb1  vb   vb   vbx  vss  sg13_lv_nmos w=5u  l=1u      $ follower replica at 2 uA/um
+XMb1  vb   vb   vbx  vss  sg13_lv_nmos w=6.7u l=1u     $ follower replica at 1.5 uA/um
 XRb   vbx  vss  vss  rppd w=0.5u l=57.7u               $ 30 kOhm, 0.30 V at 10 uA
 
 * ------------------------------------------------------------------------------
 * p input, flipped voltage follower
 * ------------------------------------------------------------------------------
-XMPp  ap   bias vdd  vdd  sg13_lv_pmos w=8u  l=2u      $ 20 uA, above the 7 uA peak of Ip
-XM1p  ap   vb   pin  vss  sg13_lv_nmos w=10u l=1u      $ follower, gm1 ro1 sets Rin
-XM2p  pin  ap   vss  vss  sg13_lv_nmos w=3u  l=3u      $ strong inversion, VGS 0.58 V keeps M1p saturated
-XM3p  z    ap   vss  vss  sg13_lv_nmos w=3u  l=3u      $ Ib + Ip into z, matched to M2p
+XMPp  ap   bias vdd  vdd  sg13_lv_pmos w=12u l=2u      $ 30 uA, 7 uA peak of Ip is 23 %
+XM1p  ap   vb   pin  vss  sg13_lv_nmos w=20u l=1u      $ follower, low VDSAT in the 0.18 V left by M2p
+XM2p  pin  ap   vss  vss  sg13_lv_nmos w=6u  l=3u      $ low overdrive, saturated at the 0.30 V of pin
+XM3p  p3   ap   vss  vss  sg13_lv_nmos w=6u  l=3u      $ Ib + Ip into z, matched to M2p
+XM4p  z    vb   p3   vss  sg13_lv_nmos w=20u l=1u      $ cascode as M1p, holds M3p at the VDS of M2p
 
 * ------------------------------------------------------------------------------
 * n input, flipped voltage follower and PMOS mirror
 * ------------------------------------------------------------------------------
-XMPn  an   bias vdd  vdd  sg13_lv_pmos w=8u  l=2u      $ 20 uA, as the p side
-XM1n  an   vb   nin  vss  sg13_lv_nmos w=10u l=1u      $ follower, as M1p
-XM2n  nin  an   vss  vss  sg13_lv_nmos w=3u  l=3u      $ as M2p
-XM3n  nm   an   vss  vss  sg13_lv_nmos w=3u  l=3u      $ Ib + In, matched to M2n
-XMPd  nm   nm   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ low VSG leaves z headroom
-XMPc  z    nm   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ Ib + In out of z, so Iz = In - Ip
+XMPn  an   bias vdd  vdd  sg13_lv_pmos w=12u l=2u      $ 30 uA, as the p side
+XM1n  an   vb   nin  vss  sg13_lv_nmos w=20u l=1u      $ follower, as M1p
+XM2n  nin  an   vss  vss  sg13_lv_nmos w=6u  l=3u      $ as M2p
+XM3n  n3   an   vss  vss  sg13_lv_nmos w=6u  l=3u      $ Ib + In, matched to M2n
+XM4n  nm   vb   n3   vss  sg13_lv_nmos w=20u l=1u      $ cascode as XM4p
+XMPd  nm   nm   vdd  vdd  sg13_lv_pmos w=80u l=2u ng=8 $ wide and long, XMPc keeps its ro at the ss peak of z
+XMPc  z    nm   vdd  vdd  sg13_lv_pmos w=80u l=2u ng=8 $ Ib + In out of z, so Iz = In - Ip
 
 * ------------------------------------------------------------------------------
 * z node
 * ------------------------------------------------------------------------------
-XRz   z    vref vss  rppd w=1u l=38.5u                 $ 10 kOhm, z swing 100 mV peak
+XRz   z    vref vss  rppd w=1u l=43.1u                 $ 11.2 kOhm, z swing 105 mV peak
 
 * ------------------------------------------------------------------------------
 * Degenerated pair with split tails

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, MeasurementError, WaveformError,
+from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError, WaveformError,
                                amp_ua, count_frequency, load_columns, whole_cycles)
 
 # ------------------------------------------------------------------------------
@@ -180,13 +180,19 @@ def trace_frequency_hz(path):
     """Counted frequency of a trim transient, once the oscillation is sustained."""
     trace = load_columns(path, {"time": "t", "iout": "iout"})
     t, iout = trace["t"], trace["iout"]
-    cycles = whole_cycles(t, iout)
+
+    # The untrimmed code runs near 0.82 MHz at ss, where 10 us can hold only
+    # eight cycles, so the nine-cycle check spans nine and a half periods of the
+    # counted frequency once that is below 0.95 MHz.
+    f_hz = count_frequency(t, iout, cycles=COUNT_CYCLES)
+    span = max(SETTLED_SPAN_S, (MIN_CYCLES + 0.5) / f_hz)
+    cycles = whole_cycles(t, iout, span=span)
     if cycles < MIN_CYCLES:
-        raise MeasurementError(f"{path}: iout holds {cycles} whole cycles in the last 10 us, {MIN_CYCLES} needed")
-    amplitude = amp_ua(t, iout)
+        raise MeasurementError(f"{path}: iout holds {cycles} whole cycles in the last {span * 1e6:.3g} us, {MIN_CYCLES} needed")
+    amplitude = amp_ua(t, iout, span=span)
     if amplitude <= 0.5 * AMP_TARGET_A * 1e6:
-        raise MeasurementError(f"{path}: iout amplitude {amplitude:.2f} uA in the last 10 us, more than half the target needed")
-    return count_frequency(t, iout, cycles=COUNT_CYCLES)
+        raise MeasurementError(f"{path}: iout amplitude {amplitude:.2f} uA in the last {span * 1e6:.3g} us, more than half the target needed")
+    return f_hz
 
 
 def transient_error_pct(code, header, netlist, folder):

@@ -154,6 +154,21 @@ def test_trace_frequency(tmp_path):
     assert trim.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
 
 
+def test_trace_frequency_of_an_untrimmed_slow_corner(tmp_path):
+    t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
+    f_hz = 0.8213e6
+    envelope = 1 / (1 + np.exp(-(t - 12e-6) / 1.5e-6))
+    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 50e-6 * envelope * np.sin(2 * np.pi * f_hz * t))
+    assert trim.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
+
+
+def test_slow_ringdown_fails(tmp_path):
+    t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
+    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 60e-6 * np.exp(-t / 12e-6) * np.sin(2 * np.pi * 0.82e6 * t))
+    with pytest.raises(MeasurementError):
+        trim.trace_frequency_hz(path)
+
+
 def test_trace_without_oscillation_fails(tmp_path):
     t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
     path = _write_trace(tmp_path / trim.TRACE_FILE, t, 2e-6 * np.exp(-t / 5e-6) * np.sin(2 * np.pi * 1e6 * t))

@@ -39,3 +39,24 @@ The tail in attempt 2 is the closed-loop pole that sits next to the integrator's
 ## 6 Whole-macro bench too slow at ss
 
 At code 28 the ss corner runs near 0.85 MHz, so the last 10 us of the osc bench hold only eight whole cycles and the sustained-oscillation gate, which needs nine, rejected the run. The bench now finds the corner's trim code first, on the broken loop's zero-phase frequency at 27 C and 1.2 V as the production trim does, and runs the whole macro at the corner's own temperature and supply with that code (codes 25, 6 and 50 at tt, ss and ff). The agc bench does the same.
+
+## 7 Untrimmed frequency not measurable at ss
+
+The trim bench also runs the centre code 28 to report the untrimmed error. At ss that code runs near 0.82 MHz, so the last 10 us held only seven or eight whole cycles and the nine-cycle check on the trim transient stopped the bench, although the trimmed codes 5 to 7 had landed within 1.2 %. The check now spans nine and a half periods of the counted frequency whenever that is longer than 10 us, and still needs nine whole cycles and more than half the target amplitude. tests/test_trim.py holds a sustained 0.82 MHz trace, which must read its frequency, and a 0.82 MHz ring-down, which must fail.
+
+## 8 Second harmonic from the Iz mirrors
+
+The whole macro read a THD of -33.5 dBc at tt, almost all of it second harmonic. In each section Iz = In - Ip, and Ip and In are in quadrature at f0, so any even-order error that the p and n mirror paths share gives a(In^2 - Ip^2), which lands at 2 f0 and does not cancel. An open-loop deck (one section driven with 10 uA peak at 1 MHz, its x+ loaded by a replica input, code 28, vctl 0.58 V, tt) put 106 nA of second harmonic in Iz. The NMOS copies M3p and M3n gave most of it, because M2 sat at the 0.31 V of its input node with 0.17 to 0.2 V of overdrive while the copies were fully saturated, so the copy ratio was 8 % high at DC and curved with current. The PMOS Iz mirror gave about as much again, because the output conductance of XMPc against the 0.1 V swing of z is modulated by In, and the FVF input resistance added about 19 nA per path.
+
+The fix runs the FVF mirrors at 30 uA (the 7 uA peak of Ip is then 23 %) with wider, low-overdrive M2 and M3, adds cascodes XM4p and XM4n that hold the copies at the VDS of M2, and widens and lengthens XMPd and XMPc. The 8 % excess gain of the old copies went with it, so Rz rose from 10 to 11.2 kOhm. Open-loop second harmonic at xo fell from -39.2 to -51.3 dBc, and the whole macro reads -43.4 dBc at tt.
+
+Attempts that failed are listed below (open loop unless noted, tt).
+
+| Attempt | Result |
+|---|---|
+| wide-swing PMOS cascode on XMPd and XMPc | x+ at -56 dBc, but the lost gain stopped the first enable, and at ss the cascode ran out of headroom (-32.9 dBc) |
+| differential z with PMOS current sources and both pair gates driven | NMOS copies at -60 dBc at ss, but the PMOS sources fell into triode and x+ read -30 dBc |
+| PMOS cascodes on the x+ and x- outputs | worse on both (x+ -49.4, x- -44.9 dBc) |
+| wider copy cascodes XM4 (30 um) | better in DC sweeps, worse in the whole macro (-41.2 dBc) |
+
+At ss and ff the THD still misses the specification's -40 dBc (-34.5 and -36.9 dBc in the osc bench). At ss, z sits at vref = 0.84 V on 1.14 V, so XMPc is left about 0.2 V at the z peak, and the pair runs with only a few microamperes per side against about 5 uA of signal, which gives third harmonic near -37 dBc.
