@@ -34,9 +34,8 @@ XMFc  out    fo   vdd    vdd  sg13_lv_pmos w=0.5u l=24u     $ sources it into ou
 * ------------------------------------------------------------------------------
 * The capacitor is MIM because an lv MOS capacitor of this size leaks about
 * 100 nA through its gate, more than the OTA can deliver.
-XRz   out    c    vss    rppd w=0.5u l=1540u                $ 800 kOhm, zero near 20 kHz
-XCi1  c      vss         cap_cmim w=58u l=58u               $ 5 pF each, 10 pF in all
-XCi2  c      vss         cap_cmim w=58u l=58u               $ as XCi1
+XRz   out    c    vss    rppd w=0.5u l=1540u                $ 800 kOhm, zero near 27 kHz
+XCi1  c      vss         cap_cmim w=71u l=71u               $ 7.5 pF, margin near 70 degrees at tt
 XCr   out    vss         cap_cmim w=18u l=18u               $ 0.5 pF, ripple pole near 400 kHz
 
 * ------------------------------------------------------------------------------

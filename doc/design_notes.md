@@ -33,8 +33,11 @@ The attempts that followed are listed below. Each was run with the osc bench (wh
 | 5 | as 4, seven copies and the pull-down at l = 20 um | ripple 0.02 % (tt), 0.75 % (ss) and 1.31 % (ff) |
 | 6 | as 4, eight copies and the pull-down at l = 20 um | ripple 0.98 % at ss |
 | 7 | as 4, seven copies and the pull-down at l = 12 um (about 0.13 uA) | ripple 0.15 % (tt), 0.37 % (ss) and 0.66 % (ff); margin 65, 115 and 88 degrees at 34, 16 and 30 kHz (tt, ss, ff) |
+| 8 | as 7, after the Iz mirror change of note 8 (Rz 11.2 kOhm) | ripple 0.12 % (tt), 1.49 % (ss) and 0.48 % (ff), start-up 18.8 us at ff, where the preset now lies below the operating point |
+| 9 | as 8, integrating capacitor 5 pF | ripple below 0.3 % at every corner, but 58 degrees of margin at 40 kHz (tt) |
+| 10 | as 8, integrating capacitor 7.5 pF (zero near 27 kHz) | ripple 0.04 % (tt), 0.44 % (ss) and 0.34 % (ff); start-up 4.2, 2.5 and 17.2 us; margin 71, 100 and 93 degrees at 36, 27 and 16 kHz |
 
-The tail in attempt 2 is the closed-loop pole that sits next to the integrator's zero. The envelope is not a pure integrator, because the pair compresses the amplitude, so the loop is close to type 1 (the agc bench reads about -100 degrees at 12.5 kHz at tt) and that pole settles at about Rz C. Halving C moved the zero from 10 to 20 kHz and shortened the tail. Raising gm as well put the crossover among the envelope and detector poles near 100 to 200 kHz, where the phase falls fast. With gm back at 0.12 uS the remaining tail comes from the start-up overshoot. A strong pull-down drives the integrating capacitor below its operating point at ss, and a weak one leaves the overshoot standing for 15 us at ff, where the preset lies furthest above the operating point. Attempt 7 is the design. At ff the start-up still overshoots to about 110 uA for 15 us, and the ripple figure moves by several tenths of a percent with small changes of the pull-down, so the agc_stability row has less margin than its figures suggest.
+The tail in attempt 2 is the closed-loop pole that sits next to the integrator's zero. The envelope is not a pure integrator, because the pair compresses the amplitude, so the loop is close to type 1 (the agc bench reads about -100 degrees at 12.5 kHz at tt) and that pole settles at about Rz C. Halving C moved the zero from 10 to 20 kHz and shortened the tail. Raising gm as well put the crossover among the envelope and detector poles near 100 to 200 kHz, where the phase falls fast. With gm back at 0.12 uS the remaining tail comes from the start-up overshoot. A strong pull-down drives the integrating capacitor below its operating point at ss, and a weak one leaves the overshoot standing for 15 us at ff, where the preset lies furthest above the operating point. Attempt 10 is the design. The preset is a fixed multiple of the reference current, while the tail that the loop needs rises with temperature, so the preset lies above the operating point at ss (overshoot to about 85 uA) and below it at ff (slow growth). The ripple figure moves by several tenths of a percent with small changes of the pull-down or the capacitor, so the agc_stability row has less margin than its figures suggest.
 
 ## 6 Whole-macro bench too slow at ss
 
