@@ -56,7 +56,7 @@ XW      iout qout isense vpk vset vctl en 0 kq_top_wires
 * Injection probe
 * ------------------------------------------------------------------------------
 * The loop is broken at the OTA output pin, so the vctl route load stays on the
-* core side. Looking back, the OTA output sees 800 kOhm in series with 10 pF,
+* core side. Looking back, the OTA output sees 800 kOhm in series with 7.5 pF,
 * shunted by 0.5 pF, about 0.9 MOhm near a 35 kHz crossover. Looking forward,
 * vctl carries only the four tail gates and 100 fF of wire, near 150 fF or
 * 30 MOhm at 35 kHz. The ratio of about 30 keeps the error of T near crossover
