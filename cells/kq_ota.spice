@@ -98,18 +98,38 @@ XMBn1 pb     en   bn     vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair, twice
 XMBn2 bn     tmb  vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
 
 * ------------------------------------------------------------------------------
+* Preset current
+* ------------------------------------------------------------------------------
+* The tail that gives unity loop gain grows with temperature and falls with the
+* rppd sheet, so the preset comes from a weak-inversion beta multiplier, whose
+* current n Ut ln 8 / Rb follows both. A fixed copy of bias left the preset 15 %
+* below the operating tail at ff, 85 C and 1.14 V with bcs passives, and 86 %
+* above it at ss and -40 C.
+XMB1  nb     nb   vss    vss  sg13_lv_nmos w=40u  l=1u ng=4 $ unit, deep weak inversion at 2 uA
+XMB2  pg     nb   rb     vss  sg13_lv_nmos w=320u l=1u ng=32 $ eight units
+XRb   rb     vss  vss    rppd w=0.5u l=67u                  $ 35 kOhm, 2 uA at 27 C
+XMBd  pg     pg   vdd    vdd  sg13_lv_pmos w=2u   l=2u      $ mirror diode
+XMBp  nb     pg   vdd    vdd  sg13_lv_pmos w=2u   l=2u      $ copy into the unit
+
+* Off while disabled
+XMBo  pg     en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ mirror gate to vdd
+XMBz  nb     enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ unit gate to vss
+
+* The multiplier also rests at zero current. su stays low until the mirror
+* carries current, and while it is low XMUs feeds the unit gate.
+XMUc  su     pg   vdd    vdd  sg13_lv_pmos w=2u   l=2u      $ mirror copy, 2 uA once running
+XMUl  su     en   vss    vss  sg13_lv_nmos w=0.5u l=40u     $ weak load, below the copy at every corner
+XMUd  su     en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ su high while disabled
+XMUs  nb     su   vdd    vdd  sg13_lv_pmos w=0.5u l=4u      $ start-up push into the unit
+
+* ------------------------------------------------------------------------------
 * Preset level
 * ------------------------------------------------------------------------------
-* Seven 2.7 uA copies give 19 uA, 1.1 times the typical tail current; change the
-* count to move the preset. They run only inside the window.
-XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u   $ supply switch, drops a few mV at 19 uA
-XMS1  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS2  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS3  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS4  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS5  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS6  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
-XMS7  p      bias vp     vdd  sg13_lv_pmos w=1u   l=2u      $ quarter unit, 2.7 uA
+* Nine unit copies give 18 uA at 27 C, 1.1 to 1.5 times the operating tail
+* half over the corners. They run only inside the window.
+XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u   $ supply switch, drops a few mV at 18 uA
+XMS1  p      pg   vp     vdd  sg13_lv_pmos w=16u  l=2u ng=8 $ eight units, 16 uA
+XMS2  p      pg   vp     vdd  sg13_lv_pmos w=2u   l=2u      $ one unit, 2 uA
 XMSr  p      p    ps     vss  sg13_lv_nmos w=2u   l=1u      $ tail replica
 XRSr  ps     vss  vss    rppd w=1u   l=30u                  $ 8 kOhm, as the tail
 * PMOS switches only: the preset is above 0.6 V, where they pass well, and an

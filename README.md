@@ -66,4 +66,21 @@ make sim CORNER=tt      # the whole oscillator at transistor level
 make check              # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets are `make trim CORNER=ss` (production trim at that process corner), `make section`, `make loops` and `make gmid` (the gm/ID tables in doc/gmid). `make layout`, `make model` and `make datasheet` stop with an error because those parts are not built yet. .ci/run installs what CI needs and calls `make check`.
+Other targets are `make trim CORNER=ss` (production trim at that process corner), `make section`, `make loops`, `make agc` (amplitude-loop margin), `make results` (every bench at every corner, then the table of section 3, about 20 minutes on 8 cores) and `make gmid` (the gm/ID tables in doc/gmid). `make layout`, `make model` and `make datasheet` stop with an error because those parts are not built yet. .ci/run installs what CI needs and calls `make check`.
+
+## 5 Benches
+
+The benches are listed below. Each is a plain ngspice deck under benches/, and the three command benches drive their decks from Python in kaza_quad/.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| osc | trim code found at 27 C and 1.2 V, then the whole macro at the corner from en low, enabled, disabled for 5 us and enabled again | amplitude, match, THD, start-up, envelope ripple, supply current, I-to-Q angle, printed only for a sustained oscillation |
+| section_ac | kq_core with the loop broken, code and vctl searched for zero phase and unity gain, 20 mismatch samples | I-to-Q angle and amplitude match, parasitic pull at codes 0 and 63 |
+| loops | FVF loops and the vref buffer broken at a gate node | worst phase margin |
+| agc | as osc, with a five-tone voltage probe between the OTA output and vctl | amplitude-loop crossover and phase margin |
+| trim | coarse code on section AC, then transients at the code and its neighbours, counted against a 48 MHz reference clock | trimmed and untrimmed frequency error |
+| bias, peak, ota | each leaf block alone with its next stage as load | block figures, no specification row |
+
+## 6 Design notes and review
+
+doc/design_notes.md records every design failure met on the way, with its cause, the attempts and the fix. doc/design_review.rst holds the plan review's findings and the test or run that covers each. The crossing runs outside the lock's corners (slow and cold, fast and hot at 1.14 V, passives against transistors) are recorded in doc/design_notes.md as well.

@@ -63,3 +63,9 @@ Attempts that failed are listed below (open loop unless noted, tt).
 | wider copy cascodes XM4 (30 um) | better in DC sweeps, worse in the whole macro (-41.2 dBc) |
 
 At ss and ff the THD still misses the specification's -40 dBc (-34.5 and -36.9 dBc in the osc bench). At ss, z sits at vref = 0.84 V on 1.14 V, so XMPc is left about 0.2 V at the z peak, and the pair runs with only a few microamperes per side against about 5 uA of signal, which gives third harmonic near -37 dBc.
+
+## 9 Preset that does not follow the operating tail
+
+The crossing runs (note 10) showed the whole macro at ff, 85 C and 1.14 V with bcs passives growing for more than 40 us after the first enable. The preset was nine-tenths of a fixed copy of bias, 17.4 uA per tail half at every corner, while the tail half that gives unity loop gain ranges from 9.4 uA (ss, -40 C, wcs) to 21.7 uA (ff, 85 C, 1.14 V, bcs), because the pair works in weak inversion, so its gm per ampere falls as the temperature rises, and the gm it needs rises as the rppd sheet falls. The preset was therefore 1.86 times the operating tail at ss and 0.85 times at the hot, low-supply crossing.
+
+The preset now comes from a weak-inversion beta multiplier in kq_ota, whose current n Ut ln 8 / Rb follows both the temperature and the rppd sheet, with a start-up branch that feeds the unit device until the mirror carries current (running within 0.1 us of en). Nine unit copies give 17.2 uA per half at tt, and the preset lies 1.07 to 1.45 times above the operating tail at every corner and crossing. In the osc bench the start-up at ff fell from 17.2 to 6.9 us, the ripple at ss from 0.44 to 0.30 %, and the hot, low-supply crossing now settles (start-up 21.1 us, ripple 1.0 %). Ten copies were also run, and made that crossing's ripple worse (1.72 %), so nine stay. The multiplier adds about 6 uA to the supply current.
