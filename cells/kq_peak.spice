@@ -13,13 +13,28 @@ XMv   vb     vb   vx     vss  sg13_lv_nmos w=1u   l=1u      $ follower replica a
 XRv   vx     vss  vss    rppd w=0.5u l=390u                 $ 200 kOhm, 0.5 V at 2.5 uA
 * The standing sources are series pairs, since a moves by 0.3 V with the
 * signal and a single device would leak that into the detected amplitude.
-XMPa1 pa     bias vdd    vdd  sg13_lv_pmos w=20u  l=2u ng=10 $ 25 uA with XMPa2, above the 16 uA input peak
-XMPa2 a      bias pa     vdd  sg13_lv_pmos w=20u  l=2u ng=10 $ upper half of the pair
+XMPa1 pa     bl   vdd    vdd  sg13_lv_pmos w=80u  l=2u ng=16 $ 26 uA with XMPa2, above the 16 uA input peak
+XMPa2 a      bl   pa     vdd  sg13_lv_pmos w=80u  l=2u ng=16 $ upper half of the pair
 XM1   a      vb   isense vss  sg13_lv_nmos w=10u  l=1u      $ follower, gm1 ro1 sets the input impedance
 XM2   isense a    vss    vss  sg13_lv_nmos w=2.5u l=5u ng=5 $ a stays 0.1 V above isense at 14 uA
 XM3   n      a    vss    vss  sg13_lv_nmos w=0.5u l=5u      $ one finger of XM2, 5 uA + isense/5
-XMPn1 pn     bias vdd    vdd  sg13_lv_pmos w=4u   l=2u ng=2  $ 5 uA with XMPn2, cancels the standing part
-XMPn2 n      bias pn     vdd  sg13_lv_pmos w=4u   l=2u ng=2  $ one fifth of XMPa2
+XMPn1 pn     bl   vdd    vdd  sg13_lv_pmos w=16u  l=2u ng=4  $ 5 uA with XMPn2, cancels the standing part
+XMPn2 n      bl   pn     vdd  sg13_lv_pmos w=16u  l=2u ng=4  $ one fifth of XMPa2
+
+* ------------------------------------------------------------------------------
+* Standing source gate
+* ------------------------------------------------------------------------------
+* a peaks near 0.9 V and n near 0.85 V at ff, 85 C and 1.14 V, where pairs
+* gated from bias leave saturation and lose part of the positive half wave.
+* bl is taken from a wide diode instead, so the pairs need 0.2 V less VSG.
+XMPl  nl     bias vdd    vdd  sg13_lv_pmos w=1u   l=8u      $ 0.7 uA
+XMNl  nl     nl   vss    vss  sg13_lv_nmos w=1u   l=4u      $ long against the VDS step to XMNk
+XMNk  bl     nl   vss    vss  sg13_lv_nmos w=1u   l=4u      $ 0.8 uA into the diode
+XMPk1 pk     bl   vdd    vdd  sg13_lv_pmos w=2.3u l=2u      $ XMPa1 runs 35 times wider
+XMPk2 bl     bl   pk     vdd  sg13_lv_pmos w=2.3u l=2u      $ XMPa2 runs 35 times wider
+* Pull bl up while disabled. Left alone, the gate charge of the pairs holds
+* them on for microseconds after en falls.
+XMPu  bl     en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ minimum switch
 
 * ------------------------------------------------------------------------------
 * Class AB split at n
