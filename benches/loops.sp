@@ -48,15 +48,15 @@ Xb0     code0  c0_s   vdig   0      sg13g2_buf_1
 * Input network
 * ------------------------------------------------------------------------------
 XR      in     pin    0      rppd   w=1u   l=61.5u         $ copy kq_allpass.XR
-XC      in     nin    cap_cmim w=70.2u l=70.2u             $ copy kq_allpass.XC
+XC      in     nin    cap_cmim w=66.5u l=66.5u             $ copy kq_allpass.XC
 Xbank   in     nin    code5  code4  code3  code2  code1  code0  0      kq_trim_bank
 Cin     in     0      30f
 
 * Previous section's push-pull output, gates held by 20 uA diodes
-XMXp    in     dp     vdd    vdd    sg13_lv_pmos w=20u l=1u ng=2 $ copy kq_allpass.XMXp
-XMXn    in     dn     0      0      sg13_lv_nmos w=20u l=1u ng=2 $ copy kq_allpass.XMXn
-XDp     dp     dp     vdd    vdd    sg13_lv_pmos w=20u l=1u ng=2
-XDn     dn     dn     0      0      sg13_lv_nmos w=20u l=1u ng=2
+XMXp    in     dp     vdd    vdd    sg13_lv_pmos w=30u l=1.5u ng=3 $ copy kq_allpass.XMXp
+XMXn    in     dn     0      0      sg13_lv_nmos w=30u l=1.5u ng=3 $ copy kq_allpass.XMXn
+XDp     dp     dp     vdd    vdd    sg13_lv_pmos w=30u l=1.5u ng=3
+XDn     dn     dn     0      0      sg13_lv_nmos w=30u l=1.5u ng=3
 Idp     dp     0      20u
 Idn     vdd    dn     20u
 

@@ -69,7 +69,7 @@ Vlbq    lbq   half  0
 Vpr     pr   0  dc 0 ac 1
 XRp     pr   0  0  rppd w=1u l=61.5u
 Vpc     pc   0  dc 0 ac 1
-XCp     pc   0     cap_cmim w=70.2u l=70.2u
+XCp     pc   0     cap_cmim w=66.5u l=66.5u
 Vpu     pu   0  dc 0 ac 1
 XCu     pu   0     cap_cmim w=7.3u l=7.3u
 

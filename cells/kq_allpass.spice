@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * R and C meet at in. The trim bank sits in parallel with C, in to nin.
 XR    in   pin  vss  rppd w=1u l=61.5u                 $ 16 kOhm, 61.5 sq at 260 Ohm/sq
-XC    in   nin       cap_cmim w=70.2u l=70.2u          $ 7.4 pF fixed part
+XC    in   nin       cap_cmim w=66.5u l=66.5u          $ 6.7 pF fixed part, tt trims near the centre code
 
 * ------------------------------------------------------------------------------
 * Follower gate bias
@@ -59,12 +59,18 @@ XRtb  tb   vss  vss  rppd w=1u l=30u                   $ as XRta
 * ------------------------------------------------------------------------------
 * Pair loads and output copies
 * ------------------------------------------------------------------------------
-XML1  d1   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1, low VSG keeps the pair saturated
-XML2  d2   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2
-XMC1  c1   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1 into the NMOS diode for x+ and xo
-XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 into the NMOS diode for x-
-XMN1  c1   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ gm/ID near 18, saturated at 0.19 V
-XMN2  c2   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ as XMN1
+* The VT mismatch of these copies sets each section's gain to x+ and xo, and
+* so the I-to-Q amplitude match. They run at W/L 20 with 45 um2 per 30 um
+* copy, which cuts that mismatch by a third against 20 um2 at the same gm/ID.
+* Four times the area halves it, but its gate capacitance cost 2.4 dB of THD
+* at tt. The added delay lowers f0 by about 5 %, which the smaller fixed C
+* takes back.
+XML1  d1   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1, low VSG keeps the pair saturated; 45 um2 per copy for gain match
+XML2  d2   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2
+XMC1  c1   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1 into the NMOS diode for x+ and xo
+XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2 into the NMOS diode for x-
+XMN1  c1   c1   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ gm/ID near 18, saturated at 0.19 V; 45 um2 for gain match
+XMN2  c2   c2   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ as XMN1
 
 * Cascode gates
 * vcn holds the copies under the xo cascode at the diode's own VDS. vcl sits
@@ -72,7 +78,7 @@ XMN2  c2   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ as XMN1
 * swings down to 0.19 V.
 XMPk  vcn  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMKc  vcn  vcn  vk   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica, 1 uA/um as the cascodes
-XMKd  vk   vk   vss  vss  sg13_lv_nmos w=7u  l=1u      $ mirror replica, 0.7 uA/um as XMN1
+XMKd  vk   vk   vss  vss  sg13_lv_nmos w=10.5u l=1.5u     $ mirror replica, 0.47 uA/um at L 1.5 um as XMN1
 XMPl  vcl  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMLc  vcl  vcl  vl   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica
 XRl   vl   vss  vss  rppd w=0.5u l=41u                 $ 21 kOhm, copies at 0.11 V VDS
@@ -80,18 +86,18 @@ XRl   vl   vss  vss  rppd w=0.5u l=41u                 $ 21 kOhm, copies at 0.11
 * x+ = i2 - i1, non-inverting since Iz = In - Ip
 * Both loop outputs carry the same cascode, so their output resistance
 * against the next section's R and C is the same and the two gains match.
-XMXp  xp   d2   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i2 out
+XMXp  xp   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2 out
 XMXk  xp   vcl  xk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
-XMXn  xk   c1   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i1 in
+XMXn  xk   c1   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ i1 in
 
 * x- = i1 - i2
-XMYp  xn   d1   vdd  vdd  sg13_lv_pmos w=20u l=1u ng=2 $ i1 out
+XMYp  xn   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1 out
 XMYk  xn   vcl  yk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
-XMYn  yk   c2   vss  vss  sg13_lv_nmos w=20u l=1u ng=2 $ i2 in
+XMYn  yk   c2   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ i2 in
 
 * xo = 5 (i2 - i1), in phase with x+, on its own branch
-XMOp  xo   d2   vdd  vdd  sg13_lv_pmos w=100u l=1u ng=10 $ 5 times XML2
+XMOp  xo   d2   vdd  vdd  sg13_lv_pmos w=150u l=1.5u ng=15 $ 5 times XML2
 XMOk  xo   vcn  ok   vss  sg13_lv_nmos w=100u l=0.5u ng=10 $ cascode
-XMOn  ok   c1   vss  vss  sg13_lv_nmos w=100u l=1u ng=10 $ 5 times XMN1
+XMOn  ok   c1   vss  vss  sg13_lv_nmos w=150u l=1.5u ng=15 $ 5 times XMN1
 
 .ends kq_allpass
