@@ -49,13 +49,13 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - R7
      - Parasitic pull at ss pins the code at 0 with a 7.9 pF fixed C.
      - medium
-     - Fixed C 7.4 pF, 80 fF LSB.
+     - Fixed C 6.7 pF, 80 fF LSB; the typical process trims near the centre code (26) and ss and ff at 7 and 50.
      - section_ac prints pull_code0_pct and pull_code63_pct and the trimmed code, trim at every corner.
    * - R8
      - THD at ss and -40 C, where the pair's gm/ID is highest and vctl ripple adds HD3.
      - medium
      - Degenerated pair with split tails, ripple filtering in the amplitude loop, load output on its own branch.
-     - osc THD at every corner and the crossing runs at slow and cold.
+     - osc THD at every corner and the crossing runs at slow and cold. Still open: the THD meets -40 dBc at tt but misses it at ss and ff (about -35 dBc); the row stands in signoff/pending with its figures, and the attempts are in the design notes.
    * - R9
      - A 1 % matching budget on the FVF mirrors makes them so large that the input turns inductive.
      - medium
@@ -75,4 +75,4 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - ready is a fixed count of a reference clock whose frequency is never stated, so a faster clock raises ready before the amplitude settles.
      - medium
      - kq_ctrl must size its count for the worst settling time at its highest accepted clock, and the whole-macro bench must check ready against the settled envelope.
-     - Not yet built: kq_ctrl does not exist; the rule stands in signoff/pending.
+     - Not yet built: kq_ctrl does not exist; the rule stands in signoff/pending with the settling times measured so far (envelope within 1 % of its final value up to 46 us after enable at ff, 62 us at the ff, 85 C, 1.14 V crossing; design notes, entry 13).

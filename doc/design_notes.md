@@ -69,3 +69,37 @@ At ss and ff the THD still misses the specification's -40 dBc (-34.5 and -36.9 d
 The crossing runs (note 10) showed the whole macro at ff, 85 C and 1.14 V with bcs passives growing for more than 40 us after the first enable. The preset was nine-tenths of a fixed copy of bias, 17.4 uA per tail half at every corner, while the tail half that gives unity loop gain ranges from 9.4 uA (ss, -40 C, wcs) to 21.7 uA (ff, 85 C, 1.14 V, bcs), because the pair works in weak inversion, so its gm per ampere falls as the temperature rises, and the gm it needs rises as the rppd sheet falls. The preset was therefore 1.86 times the operating tail at ss and 0.85 times at the hot, low-supply crossing.
 
 The preset now comes from a weak-inversion beta multiplier in kq_ota, whose current n Ut ln 8 / Rb follows both the temperature and the rppd sheet, with a start-up branch that feeds the unit device until the mirror carries current (running within 0.1 us of en). Nine unit copies give 17.2 uA per half at tt, and the preset lies 1.07 to 1.45 times above the operating tail at every corner and crossing. In the osc bench the start-up at ff fell from 17.2 to 6.9 us, the ripple at ss from 0.44 to 0.30 %, and the hot, low-supply crossing now settles (start-up 21.1 us, ripple 1.0 %). Ten copies were also run, and made that crossing's ripple worse (1.72 %), so nine stay. The multiplier adds about 6 uA to the supply current.
+
+## 10 Crossings outside the lock's corners
+
+The lock's corners tie the process to its own supply, temperature and passives (ss at 1.14 V, -40 C and wcs; ff at 1.32 V, 85 C and bcs). The whole-macro osc bench was also run at three crossings of these, each with the code that the trim search lands on at 27 C and 1.2 V, by pointing the osc command at a header with the crossing's model sections (runs outside signoff, same decks and cells). The first round ran on the design before the beta-multiplier preset of note 9 and before the kq_peak change of note 11.
+
+| Crossing | First round | Final design |
+|---|---|---|
+| ss, -40 C, 1.14 V, bcs passives | all rows met, THD -41.2 dBc | code 53, amplitude 50.6 uA, THD -41.4 dBc, start-up 5.0 us, ripple 0.002 %, 90.5 degrees |
+| ff, 85 C, 1.14 V, bcs passives | first enable still growing at 40 us; kq_peak balanced at 11.3 uA | no figure: after the second enable the envelope overshoots to 59.4 uA and comes within 1 % of its final 45.2 uA only 62 us later, so the sustained-oscillation check read a 2.64 % change over 50 us (note 13); agc bench 15.3 kHz crossover, 96.6 degrees |
+| ff, 85 C, 1.14 V, wcs passives | amplitude 60.7 uA, above the 57.5 uA limit (kq_peak balanced at 12.1 uA), THD -28.7 dBc | code 4, amplitude 50.8 uA, THD -30.5 dBc, start-up 6.1 us, ripple 0.82 %, 90.5 degrees |
+
+Two failures of the first round were fixed at their cause: the preset (note 9) and the detector's headroom (note 11). The final column is the design after note 12. The fast-transistor, slow-passive crossing still misses the THD row by about 10 dB, and the hot, low-supply crossing settles too slowly for the osc bench (note 13); both stand in signoff/pending. In the ota bench at the hot, low-supply crossing the offset read -72 mV, which is the bench's own output level (taken from vdd) and not the OTA's.
+
+## 11 Detector headroom at the fast, hot, low-supply crossing
+
+At ff, 85 C and 1.14 V the peak bench balanced at 11.3 uA (bcs passives) and 12.1 uA (wcs) of input peak instead of 10 uA, and the whole macro settled at 60.7 uA with wcs passives. The standing-source pairs XMPa and XMPn were gated from bias, whose VSG at that crossing left them out of saturation at the positive peaks of a (near 0.9 V) and n (near 0.85 V), so the positive half waves were under-read. The pairs now run from bl, the gate of a wide local PMOS diode fed with a copy of bias, so they need about 0.2 V less VSG, and a minimum PMOS pulls bl up while en is low so that the pairs turn off at once. The peak bench now balances at 9.91, 9.91 and 9.81 uA (tt, ss, ff; `signoff sim signoff/kaza_quad.toml peak`, schematic) against 10.14, 10.09 and 9.86 uA before, and at 9.97 and 10.17 uA at the two crossings.
+
+## 12 Amplitude match under mismatch at ss
+
+The section_ac bench with 20 fixed-seed mismatch samples read an I-to-Q amplitude match of up to 3.37 % at ss (sample 15, two of the 60 values over the specification's 3 %), with 2.84 % at tt and 2.87 % at ff. Eight-seed runs of the ss deck with mismatch switched off device by device (the kit's mm_ok instance parameter) put the cause in the pair loads and their copies: with mismatch only in the FVF mirror devices M2 and M3 the match stayed below 0.81 %, and with every device but those it reached 3.58 %. Each section's gain to x+ and xo is the mean of the copy ratios of i1 and i2, so the VT mismatch of the 20 um2 PMOS loads, their PMOS copies and the NMOS diodes and copies (about 1 mV between a load and its copy at gm/ID near 20) sets the gain of each section to about 1 %.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | loads and copies at four times the area (40 um / 2 um, xo 200 um / 2 um), same gm/ID | match at ss below 1.9 %, but the added gate capacitance lowered f0 by about 9 %: at ss the code sat at 1 and f0 at 0.94 MHz, and the osc bench at ss did not hold nine cycles in 10 us |
+| 2 | as 1, fixed C from 7.4 to 6.1 pF | match up to 1.69, 2.13 and 2.24 % (tt, ss, ff), codes 26, 9 and 49; THD -41.1, -35.4 and -34.8 dBc, 2.4 dB worse at tt than before |
+| 3 | loads and copies at 2.25 times the area (30 um / 1.5 um, xo 150 um / 1.5 um), fixed C 6.7 pF | match up to 1.68, 2.40 and 2.04 %; THD -43.5, -35.4 and -35.9 dBc; codes 26, 7 and 50 |
+
+Attempt 3 stands. The smaller fixed C also centres the trim: the typical process now trims at code 26 against 21 before, with codes 7 and 50 at ss and ff. The I-to-Q angle under mismatch moved from 89.9 to 90.8 degrees to 90.2 to 91.0 degrees, inside 88 to 92.
+
+## 13 Amplitude-loop settling after enable
+
+The start-up row times the envelope to 90 % of its settled value, but a user of the macro needs the envelope settled before demodulating. Read from the osc runs of the final design (envelope as half the peak-to-peak of iout in each 1 us window, against the mean of the last 10 us), the envelope comes within 1 % of its final value 21 to 23 us after enable at tt, 37 to 38 us at ss and 45 to 46 us at ff, and 62 us after the second enable at the ff, 85 C, 1.14 V crossing with bcs passives. At that crossing the envelope overshoots by 31 % (59.4 uA against 45.2 uA) and the tail decays with a time constant of about 8 us, since the amplitude loop's pull-down is held weak to keep the ripple rows met (note 5). The osc bench's sustained-oscillation check compares the last 10 us with a window 50 us earlier and rejects that run, so the crossing has no figure. Before the change of note 12 the same crossing settled within the bench's window (start-up 17.3 us, ripple 0.29 %); the cause of the difference has not been traced yet.
+
+The settling times above are what kq_ctrl must wait for before it raises ready (design review R12); the crossing stands in signoff/pending until the loop settles there within the bench's window.
