@@ -80,7 +80,7 @@ The lock's corners tie the process to its own supply, temperature and passives (
 | ff, 85 C, 1.14 V, bcs passives | first enable still growing at 40 us; kq_peak balanced at 11.3 uA | no figure: after the second enable the envelope overshoots to 59.4 uA and comes within 1 % of its final 45.2 uA only 62 us later, so the sustained-oscillation check read a 2.64 % change over 50 us (note 13); agc bench 15.3 kHz crossover, 96.6 degrees |
 | ff, 85 C, 1.14 V, wcs passives | amplitude 60.7 uA, above the 57.5 uA limit (kq_peak balanced at 12.1 uA), THD -28.7 dBc | code 4, amplitude 50.8 uA, THD -30.5 dBc, start-up 6.1 us, ripple 0.82 %, 90.5 degrees |
 
-Two failures of the first round were fixed at their cause: the preset (note 9) and the detector's headroom (note 11). The final column is the design after note 12. The fast-transistor, slow-passive crossing still misses the THD row by about 10 dB, and the hot, low-supply crossing settles too slowly for the osc bench (note 13); both stand in signoff/pending. In the ota bench at the hot, low-supply crossing the offset read -72 mV, which is the bench's own output level (taken from vdd) and not the OTA's.
+Two failures of the first round were fixed at their cause: the preset (note 9) and the detector's headroom (note 11). The final column is the design after note 12. The fast-transistor, slow-passive crossing still misses the THD row by about 10 dB, and the hot, low-supply crossing settles too slowly for the osc bench (note 13); both stand in signoff/pending. Each block's own bench (bias, peak, ota, loops, section_ac) was also run outside CI at ss, which is itself the slow and cold combination (-40 C, 1.14 V, wcs passives), with `signoff sim signoff/kaza_quad.toml BENCH`: nothing broke there, and of the whole-macro rows only the THD misses at ss. In the ota bench at the hot, low-supply crossing the offset read -72 mV, which is the bench's own output level (taken from vdd) and not the OTA's.
 
 ## 11 Detector headroom at the fast, hot, low-supply crossing
 
@@ -100,6 +100,6 @@ Attempt 3 stands. The smaller fixed C also centres the trim: the typical process
 
 ## 13 Amplitude-loop settling after enable
 
-The start-up row times the envelope to 90 % of its settled value, but a user of the macro needs the envelope settled before demodulating. Read from the osc runs of the final design (envelope as half the peak-to-peak of iout in each 1 us window, against the mean of the last 10 us), the envelope comes within 1 % of its final value 21 to 23 us after enable at tt, 37 to 38 us at ss and 45 to 46 us at ff, and 62 us after the second enable at the ff, 85 C, 1.14 V crossing with bcs passives. At that crossing the envelope overshoots by 31 % (59.4 uA against 45.2 uA) and the tail decays with a time constant of about 8 us, since the amplitude loop's pull-down is held weak to keep the ripple rows met (note 5). The osc bench's sustained-oscillation check compares the last 10 us with a window 50 us earlier and rejects that run, so the crossing has no figure. Before the change of note 12 the same crossing settled within the bench's window (start-up 17.3 us, ripple 0.29 %); the cause of the difference has not been traced yet.
+The start-up row times the envelope to 90 % of its settled value, but a user of the macro needs the envelope settled before demodulating. Read from the osc runs of the final design (envelope as half the peak-to-peak of iout in each 1 us window, against the mean of the last 10 us), the envelope comes within 1 % of its final value 21 to 23 us after enable at tt, 37 to 38 us at ss and 45 to 46 us at ff, and 62 us after the second enable at the ff, 85 C, 1.14 V crossing with bcs passives. At that crossing the envelope overshoots by 31 % (59.4 uA against 45.2 uA) and the tail decays with a time constant of about 8 us, since the amplitude loop's pull-down is held weak to keep the ripple rows met (note 5). The osc bench's sustained-oscillation check compares the last 10 us with a window 50 us earlier and rejects that run, so the crossing has no figure. The design before note 12 behaves the same way at that crossing (overshoot to 56.9 uA after the first enable, decay with about 13 us), and passed the check only narrowly, coming within 1 % 43 us after its second enable. The slow tail follows from the loop gain: the agc bench puts the crossover at that crossing at 15 kHz with 97 degrees of margin, below the integrator's zero near 27 kHz, so the closed loop has a real pole near the crossover (a time constant of about 10 us). Raising the gain there without lowering the typical margin (68 degrees at 39 kHz) needs a loop gain that varies less over the corners, which has not been tried yet.
 
 The settling times above are what kq_ctrl must wait for before it raises ready (design review R12); the crossing stands in signoff/pending until the loop settles there within the bench's window.
