@@ -12,7 +12,7 @@ import numpy as np
 
 from kaza_quad.measure import (AMP_TARGET_A, MeasurementError, NoOscillation, WaveformError,
                                amp_ua, load_columns, resample)
-from kaza_quad.trim import ROOT, TrimError, run_at_code, setting
+from kaza_quad.trim import ROOT, TrimError, plain, run_at_code, setting
 
 AGC_DECK = ROOT / "benches" / "agc.sp"
 
@@ -163,12 +163,6 @@ def tone_table(loop):
 # Command line
 # ------------------------------------------------------------------------------
 
-def _plain(text):
-    # The bench runner reads every 'name = number' line as a figure, so a
-    # message must never hold an equals sign.
-    return str(text).replace("=", " is ")
-
-
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) > 1 or any(arg.startswith("-") for arg in args):
@@ -184,25 +178,25 @@ def main(argv=None):
             code, _ = run_at_code(AGC_DECK, setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
             path = Path(setting("SIGNOFF_DIR")) / AGC_DECK.stem / "agc.dat"
     except TrimError as error:
-        print(_plain(f"agc: {error}"), file=sys.stderr)
+        print(plain(f"agc: {error}"), file=sys.stderr)
         return 1
 
     # figures, printed only when both are valid
     try:
         figures, loop = measure_agc(load_agc(path))
     except WaveformError as error:
-        print(_plain(f"agc: {error}"), file=sys.stderr)
+        print(plain(f"agc: {error}"), file=sys.stderr)
         return 2
     except MeasurementError as error:
-        print(_plain(f"agc: {error}"), file=sys.stderr)
+        print(plain(f"agc: {error}"), file=sys.stderr)
         return 1
     except Exception as error:
         traceback.print_exc()
-        print(_plain(f"agc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
+        print(plain(f"agc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
         return 2
 
     for line in tone_table(loop):
-        print(_plain(line))
+        print(plain(line))
     if code is not None:
         print(f"code = {code}")
     for name in FIGURES:

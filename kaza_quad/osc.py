@@ -7,18 +7,12 @@ import traceback
 from pathlib import Path
 
 from kaza_quad.measure import MeasurementError, WaveformError, load_osc, measure_osc
-from kaza_quad.trim import ROOT, TrimError, run_at_code, setting
+from kaza_quad.trim import ROOT, TrimError, plain, run_at_code, setting
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 
 USAGE = """usage: python3 -m kaza_quad.osc            command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
        python3 -m kaza_quad.osc osc.dat    figures of one waveform file (or of the osc.dat in a folder)"""
-
-
-def _plain(text):
-    # The bench runner reads every 'name = number' line as a figure, so a
-    # message must never hold an equals sign.
-    return str(text).replace("=", " is ")
 
 
 # ------------------------------------------------------------------------------
@@ -53,14 +47,14 @@ def main(argv=None):
         else:
             figures = run_bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
     except WaveformError as error:
-        print(_plain(f"osc: {error}"), file=sys.stderr)
+        print(plain(f"osc: {error}"), file=sys.stderr)
         return 2
     except (MeasurementError, TrimError) as error:
-        print(_plain(f"osc: {error}"), file=sys.stderr)
+        print(plain(f"osc: {error}"), file=sys.stderr)
         return 1
     except Exception as error:
         traceback.print_exc()
-        print(_plain(f"osc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
+        print(plain(f"osc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
         return 2
 
     for name, value in figures.items():

@@ -231,6 +231,12 @@ def run_at_code(deck, folder, header, netlist):
     return code, printed
 
 
+def plain(text):
+    """text with no equals sign: the bench runner reads every 'name = number'
+    line as a figure, so no message may hold one."""
+    return str(text).replace("=", " is ")
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:
@@ -274,8 +280,7 @@ def main(argv=None):
     try:
         figures = trim(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
     except (TrimError, MeasurementError, WaveformError) as failure:
-        # The runner reads every 'name = number' line, so no message may hold one.
-        print(f"trim: no figure, {str(failure).replace('=', ' is ')}", file=sys.stderr)
+        print(plain(f"trim: no figure, {failure}"), file=sys.stderr)
         return 1
 
     for name, value in figures.items():
