@@ -12,7 +12,7 @@ import numpy as np
 
 from kaza_quad.measure import (AMP_TARGET_A, MeasurementError, NoOscillation, WaveformError,
                                amp_ua, load_columns, resample)
-from kaza_quad.trim import ROOT, TrimError, plain, run_at_code, setting
+from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
 
 AGC_DECK = ROOT / "benches" / "agc.sp"
 
@@ -177,7 +177,7 @@ def main(argv=None):
         else:
             code, _ = run_at_code(AGC_DECK, setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
             path = Path(setting("SIGNOFF_DIR")) / AGC_DECK.stem / "agc.dat"
-    except TrimError as error:
+    except DeckError as error:
         print(plain(f"agc: {error}"), file=sys.stderr)
         return 1
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaza_quad.trim import ROOT, TrimError, run_spice
+from kaza_quad.decks import ROOT, DeckError, run_spice
 
 # ------------------------------------------------------------------------------
 # Sweep settings
@@ -144,7 +144,7 @@ def main(argv=None):
                 for device, table in sweep(l_um, folder).items():
                     path = write_table(table, device, l_um)
                     print(f"{path.relative_to(ROOT)}: {len(table['gm_id'])} rows, gm/ID {table['gm_id'][0]:g} to {table['gm_id'][-1]:g}")
-        except (GmIdError, TrimError) as failure:
+        except (GmIdError, DeckError) as failure:
             print(f"gmid: {failure}", file=sys.stderr)
             return 1
     return 0

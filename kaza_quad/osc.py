@@ -7,7 +7,7 @@ import traceback
 from pathlib import Path
 
 from kaza_quad.measure import MeasurementError, WaveformError, load_osc, measure_osc
-from kaza_quad.trim import ROOT, TrimError, plain, run_at_code, setting
+from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 
@@ -49,7 +49,7 @@ def main(argv=None):
     except WaveformError as error:
         print(plain(f"osc: {error}"), file=sys.stderr)
         return 2
-    except (MeasurementError, TrimError) as error:
+    except (MeasurementError, DeckError) as error:
         print(plain(f"osc: {error}"), file=sys.stderr)
         return 1
     except Exception as error:

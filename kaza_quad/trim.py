@@ -3,15 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, coarse_search, deck_text, plain,
+                             run_spice, setting)
 from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError, WaveformError,
                                amp_ua, count_frequency, load_columns, whole_cycles)
 
@@ -19,25 +17,15 @@ from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, Measure
 # Constants
 # ------------------------------------------------------------------------------
 
-CODE_MIN      = 0
-CODE_MAX      = 63
 CENTRE_CODE   = 28
 TARGET_HZ     = 1.0e6
-TRIM_TEMP_C   = 27
-TRIM_VDD_V    = 1.2
 COUNT_CYCLES  = 20
 
-ROOT = Path(__file__).resolve().parent.parent
-AC_DECK = ROOT / "benches" / "trim_ac.sp"
 TRAN_DECK = ROOT / "benches" / "trim_tran.sp"
 TRACE_FILE = "trim_iout.dat"
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
-                           r"|no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
 
-
-class TrimError(Exception):
+class TrimError(DeckError):
     """The trim cannot land a code, so no figure is valid."""
 
 
@@ -50,8 +38,10 @@ def _sign(value):
 
 
 def _check_code(code):
-    if not isinstance(code, (int, np.integer)) or not CODE_MIN <= code <= CODE_MAX:
-        raise TrimError(f"code {code!r} lies outside {CODE_MIN} to {CODE_MAX}")
+    try:
+        check_code(code)
+    except DeckError as error:
+        raise TrimError(str(error)) from None
 
 
 def step_search(code, error_pct):
@@ -120,59 +110,6 @@ def error_pct_of(f_hz, target_hz=TARGET_HZ):
 
 
 # ------------------------------------------------------------------------------
-# Deck assembly and runs
-# ------------------------------------------------------------------------------
-
-def deck_text(bench, header, netlist, code=None, at_trim_point=True):
-    """A bench with the corner's header and cells, held at 27 C and 1.2 V
-    unless at_trim_point is false, when it keeps the corner's own."""
-    lines = Path(bench).read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    if code is not None:
-        _check_code(code)
-        body, count = re.subn(r"(?im)^\.param\s+code\s*=\s*\d+\s*$", f".param code = {code}", body)
-        if count != 1:
-            raise TrimError(f"{bench} must hold exactly one '.param code = N' line")
-
-    # The header sets the corner's own temperature and supply. The later
-    # lines win in ngspice, so the trim runs at 27 C and 1.2 V at every corner.
-    trim_point = [f".temp {TRIM_TEMP_C}", f".param vdd={TRIM_VDD_V}"] if at_trim_point else []
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *trim_point, body]) + "\n"
-
-
-def run_spice(deck, folder):
-    """Run one deck with ngspice -b in folder, and return its printed figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(deck)
-    log = folder / "run.log"
-
-    # A manual run needs the kit's start-up file beside the deck, and PDK set
-    # for it even where the shell names another kit.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").exists():
-        init = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if init.is_file():
-            shutil.copy(init, folder / ".spiceinit")
-
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if SPICE_FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        reason = failures[0][:160] if failures else f"exit code {done.returncode}"
-        raise TrimError(f"ngspice failed in {folder}: {reason}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-# ------------------------------------------------------------------------------
 # Transistor transient at one code
 # ------------------------------------------------------------------------------
 
@@ -207,42 +144,6 @@ def transient_error_pct(code, header, netlist, folder):
 # ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
-
-def coarse_search(folder, header, netlist):
-    """Code from the zero-phase frequency of the broken loop, with the AC figures."""
-    ac = run_spice(deck_text(AC_DECK, header, netlist), Path(folder) / "ac")
-    for name in ("code", "f_code_hz", "f_centre_hz"):
-        if name not in ac:
-            raise TrimError(f"the AC search printed no {name}")
-    coarse = int(round(ac["code"]))
-    _check_code(coarse)
-    return coarse, ac
-
-
-def run_at_code(deck, folder, header, netlist):
-    """Run deck at the corner's own temperature and supply, with the code that
-    the coarse search lands at 27 C and 1.2 V on the corner's process.
-
-    Returns (code, the deck's printed figures). The deck runs in folder/NAME,
-    NAME being the deck's file name without its suffix.
-    """
-    code, _ = coarse_search(folder, header, netlist)
-    printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
-    return code, printed
-
-
-def plain(text):
-    """text with no equals sign: the bench runner reads every 'name = number'
-    line as a figure, so no message may hold one."""
-    return str(text).replace("=", " is ")
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
 
 def trim(folder, header, netlist):
     """Coarse code from the AC bench, then the step search on transients."""
@@ -279,7 +180,7 @@ def main(argv=None):
         return 2
     try:
         figures = trim(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-    except (TrimError, MeasurementError, WaveformError) as failure:
+    except (DeckError, MeasurementError, WaveformError) as failure:
         print(plain(f"trim: no figure, {failure}"), file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from kaza_quad import trim
+from kaza_quad import decks, trim
 from kaza_quad.measure import MeasurementError, WaveformError
 from kaza_quad.trim import TrimError, bisect_code, error_pct_of, step_search
 
@@ -120,7 +120,7 @@ def test_bisect_beyond_the_bank_returns_the_end():
 def test_tran_deck_holds_the_code_and_trim_conditions(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
-    deck = trim.deck_text(trim.TRAN_DECK, header, netlist, code=41)
+    deck = decks.deck_text(trim.TRAN_DECK, header, netlist, code=41)
     lines = deck.splitlines()
     assert lines[1] == f".include {header}"
     assert lines[2] == f".include {netlist}"

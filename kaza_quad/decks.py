@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# decks.py -- ngspice deck assembly, runs and the corner's trim code
+# ------------------------------------------------------------------------------
+
+import numbers
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+CODE_MIN    = 0
+CODE_MAX    = 63
+TRIM_TEMP_C = 27
+TRIM_VDD_V  = 1.2
+
+ROOT = Path(__file__).resolve().parent.parent
+AC_DECK = ROOT / "benches" / "trim_ac.sp"
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                           r"|no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+
+class DeckError(Exception):
+    """A deck cannot be assembled or its simulation failed, so no figure is valid."""
+
+
+def check_code(code):
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool) or not CODE_MIN <= code <= CODE_MAX:
+        raise DeckError(f"code {code!r} lies outside {CODE_MIN} to {CODE_MAX}")
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def deck_text(bench, header, netlist, code=None, at_trim_point=True):
+    """A bench with the corner's header and cells, held at 27 C and 1.2 V
+    unless at_trim_point is false, when it keeps the corner's own."""
+    lines = Path(bench).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    if code is not None:
+        check_code(code)
+        body, count = re.subn(r"(?im)^\.param\s+code\s*=\s*\d+\s*$", f".param code = {int(code)}", body)
+        if count != 1:
+            raise DeckError(f"{bench} must hold exactly one '.param code = N' line")
+
+    # The header sets the corner's own temperature and supply. The later
+    # lines win in ngspice, so the trim runs at 27 C and 1.2 V at every corner.
+    trim_point = [f".temp {TRIM_TEMP_C}", f".param vdd={TRIM_VDD_V}"] if at_trim_point else []
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *trim_point, body]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_spice(deck, folder):
+    """Run one deck with ngspice -b in folder, and return its printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    log = folder / "run.log"
+
+    # A manual run needs the kit's start-up file beside the deck, and PDK set
+    # for it even where the shell names another kit.
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").exists():
+        init = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if init.is_file():
+            shutil.copy(init, folder / ".spiceinit")
+
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if SPICE_FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        reason = failures[0][:160] if failures else f"exit code {done.returncode}"
+        raise DeckError(f"ngspice failed in {folder}: {reason}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def coarse_search(folder, header, netlist):
+    """Code from the zero-phase frequency of the broken loop at 27 C and
+    1.2 V, with the AC figures."""
+    ac = run_spice(deck_text(AC_DECK, header, netlist), Path(folder) / "ac")
+    for name in ("code", "f_code_hz", "f_centre_hz"):
+        if name not in ac:
+            raise DeckError(f"the AC search printed no {name}")
+    coarse = int(round(ac["code"]))
+    check_code(coarse)
+    return coarse, ac
+
+
+def run_at_code(deck, folder, header, netlist):
+    """Run deck at the corner's own temperature and supply, with the code that
+    the coarse search lands at 27 C and 1.2 V on the corner's process.
+
+    Returns (code, the deck's printed figures). The deck runs in folder/NAME,
+    NAME being the deck's file name without its suffix.
+    """
+    code, _ = coarse_search(folder, header, netlist)
+    printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
+    return code, printed
+
+
+# ------------------------------------------------------------------------------
+# Command bench helpers
+# ------------------------------------------------------------------------------
+
+def plain(text):
+    """text with no equals sign: the bench runner reads every 'name = number'
+    line as a figure, so no message may hold one."""
+    return str(text).replace("=", " is ")
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DeckError(f"{name} is not set")
+    return value
