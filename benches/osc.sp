@@ -6,7 +6,7 @@ kaza-quad whole-macro oscillator, enable, disable and enable again
 .include $ROOT/cells/kq_top.spice
 
 .param code = 28
-.param ten1 = 1u  tdis = 46u  ten2 = 51u
+.param ten1 = 1u  tdis = 66u  ten2 = 71u
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -50,7 +50,7 @@ Vlq     lq    half  0
 .control
 set num_threads=1
 save i(Vli) i(Vlq) i(Vdd) v(en)
-tran 10n 161u 0 10n
+tran 10n 181u 0 10n
 let iout = i(Vli)
 let qout = i(Vlq)
 let idd = -i(Vdd)

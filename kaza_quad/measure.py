@@ -18,6 +18,7 @@ RIPPLE_SPAN_S      = 60e-6
 MIN_CYCLES         = 9
 STEADY_TOLERANCE   = 0.02
 STARTUP_FRACTION   = 0.9
+SETTLE_BAND        = 0.01
 HARMONIC_COUNT     = 9
 POINTS_PER_CYCLE   = 128
 OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd", "en": "en", "ven": "en"}
@@ -32,8 +33,14 @@ FIGURES = (
     "amp_q_ua",
     "amp_match_pct",
     "thd_dbc",
+    "hd2_dbc",
+    "hd3_dbc",
+    "dc_i_ua",
+    "dc_q_ua",
     "iq_phase_deg",
     "startup_us",
+    "overshoot_pct",
+    "settle_us",
     "env_ripple_pct",
     "idd_ma",
 )
@@ -355,6 +362,27 @@ def thd_dbc(t, iout, qout, t_stop=None, span=SETTLED_SPAN_S, f_hz=None):
     return max(thd_of(harmonics(t, x, f_hz, t_stop, span)) for x in (iout, qout))
 
 
+def harmonic_dbc(t, iout, qout, k, t_stop=None, span=SETTLED_SPAN_S, f_hz=None):
+    """Level of harmonic k against the fundamental, worse of I and Q."""
+    if f_hz is None:
+        f_hz = frequency_hz(t, iout, t_stop, span)
+    levels = []
+    for x in (iout, qout):
+        phasors = harmonics(t, x, f_hz, t_stop, span, count=k)
+        if abs(phasors[1]) <= 0:
+            raise MeasurementError("no fundamental")
+        ratio = abs(phasors[k]) / abs(phasors[1])
+        levels.append(20 * math.log10(ratio) if ratio > 0 else -math.inf)
+    return max(levels)
+
+
+def dc_ua(t, x, t_stop=None, span=SETTLED_SPAN_S, f_hz=None):
+    """Mean over whole cycles, in uA."""
+    if f_hz is None:
+        f_hz = frequency_hz(t, x, t_stop, span)
+    return float(harmonics(t, x, f_hz, t_stop, span, count=1)[0].real) * 1e6
+
+
 def iq_phase_deg(t, iout, qout, t_stop=None, span=SETTLED_SPAN_S, f_hz=None):
     """Angle by which I leads Q, in (-180, 180]."""
     if f_hz is None:
@@ -387,6 +415,28 @@ def startup_us(t, iout, en):
     if not times:
         raise MeasurementError("en never rises")
     return max(times)
+
+
+def settling(t, iout, en):
+    """(overshoot %, settling time us) of each enable.
+
+    The overshoot is the envelope's peak over the amplitude settled at the end
+    of that enable, less one. The settling time is the last time, after the
+    edge, that the envelope lies more than 1 % from that amplitude.
+    """
+    t = np.asarray(t, dtype=float)
+    iout = np.asarray(iout, dtype=float)
+    found = []
+    for edge, end in enable_windows(t, en):
+        f_hz = frequency_hz(t, iout, end)
+        settled = amp_ua(t, iout, end, f_hz=f_hz) * 1e-6
+        centres, amplitude = envelope(t, iout, f_hz, edge, end)
+        outside = np.flatnonzero(np.abs(amplitude - settled) > SETTLE_BAND * settled)
+        last = centres[outside[-1]] if len(outside) else edge
+        found.append((100 * (np.max(amplitude) / settled - 1), (last - edge) * 1e6))
+    if not found:
+        raise MeasurementError("en never rises")
+    return found
 
 
 def env_ripple_pct(t, iout, qout, t_stop=None, span=RIPPLE_SPAN_S, f_hz=None):
@@ -478,8 +528,15 @@ def measure_osc(waves):
     figures["amp_q_ua"] = amp_ua(t, qout, f_hz=f_hz)
     figures["amp_match_pct"] = amp_match_pct(figures["amp_i_ua"], figures["amp_q_ua"])
     figures["thd_dbc"] = thd_dbc(t, iout, qout, f_hz=f_hz)
+    figures["hd2_dbc"] = harmonic_dbc(t, iout, qout, 2, f_hz=f_hz)
+    figures["hd3_dbc"] = harmonic_dbc(t, iout, qout, 3, f_hz=f_hz)
+    figures["dc_i_ua"] = dc_ua(t, iout, f_hz=f_hz)
+    figures["dc_q_ua"] = dc_ua(t, qout, f_hz=f_hz)
     figures["iq_phase_deg"] = iq_phase_deg(t, iout, qout, f_hz=f_hz)
     figures["startup_us"] = startup_us(t, iout, waves.en)
+    settled = settling(t, iout, waves.en)
+    figures["overshoot_pct"] = max(overshoot for overshoot, _ in settled)
+    figures["settle_us"] = max(time for _, time in settled)
     figures["env_ripple_pct"] = env_ripple_pct(t, iout, qout, f_hz=f_hz)
     figures["idd_ma"] = idd_ma(t, waves.idd)
     return {name: figures[name] for name in FIGURES}

@@ -6,8 +6,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, coarse_search, deck_text, plain,
                              run_spice, setting)
 from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError, WaveformError,

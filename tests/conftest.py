@@ -88,6 +88,11 @@ def _envelope(t, case, rises, falls):
         # ring-down, loop gain below unity
         gain = shape.get("loop_gain", [1.0] * len(rises))[index]
         grow = grow * np.exp(-(1 - gain) * math.pi * f_hz * (t[inside] - rise))
+
+        # overshoot held until bump_at_us after the edge, then decaying
+        if "bump" in shape:
+            since = (t[inside] - rise) * 1e6 - shape["bump_at_us"]
+            grow = grow * (1 + shape["bump"][index] * np.exp(-np.clip(since, 0, None) / shape["bump_decay_us"]))
         env[inside] = grow
 
         if later:
@@ -114,14 +119,16 @@ def synthesize(case, seed=11):
     en = _enable(t, rises, falls)
     env = _envelope(t, case, rises, falls)
 
-    # carriers with a third harmonic
+    # carriers with a second and third harmonic
     w = 2 * math.pi * signal["freq_hz"]
     lag = math.radians(signal["q_lag_deg"])
     outputs = []
     for name, phase in (("iout", 0.0), ("qout", lag)):
         part = case[name]
+        k2 = 10 ** (part["h2_dbc"] / 20)
         k3 = 10 ** (part["h3_dbc"] / 20)
-        carrier = np.sin(w * t - phase) + k3 * np.sin(3 * (w * t - phase))
+        carrier = (np.sin(w * t - phase) + k2 * np.cos(2 * (w * t - phase))
+                   + k3 * np.sin(3 * (w * t - phase)))
         outputs.append(part["amp_ua"] * 1e-6 * env * carrier + part.get("offset_ua", 0.0) * 1e-6)
     iout, qout = outputs
     if signal.get("swap", False):

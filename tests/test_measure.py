@@ -64,10 +64,29 @@ def test_first_enable_slower_sets_startup(osc_case):
 # Worse of I and Q
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["osc_i_larger.toml", "osc_q_larger.toml"])
+@pytest.mark.parametrize("name", ["osc_i_larger.toml", "osc_q_larger.toml",
+                                  "osc_hd2_i_worse.toml", "osc_hd2_q_worse.toml"])
 def test_unequal_outputs_take_the_worse(osc_case, name):
     waves, case = osc_case(name)
     _check_figures(measure_osc(waves), case)
+
+
+# ------------------------------------------------------------------------------
+# Overshoot and settling, worse enable
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["osc_overshoot_first.toml", "osc_overshoot_second.toml"])
+def test_overshoot_and_settling_take_the_worse_enable(osc_case, name):
+    waves, case = osc_case(name)
+    _check_figures(measure_osc(waves), case)
+
+
+def test_settling_per_enable(osc_case):
+    waves, _ = osc_case("osc_overshoot_first.toml")
+    (first, first_settle), (second, second_settle) = measure.settling(waves.t, waves.iout, waves.en)
+    assert first > second + 5.0
+    assert first_settle == pytest.approx(31.983, abs=0.2)
+    assert second_settle == pytest.approx(29.966, abs=0.2)
 
 
 # ------------------------------------------------------------------------------
@@ -104,7 +123,9 @@ def test_ripple_over_the_long_window(osc_case):
     assert ripple == pytest.approx(case["expect"]["env_ripple_pct"], abs=case["tolerance"]["env_ripple_pct"])
 
     # a 10 us window on a crest reads far less
-    crest = env_ripple_pct(waves.t, waves.iout, waves.qout, t_stop=85e-6 + 17.5e-6, span=10e-6)
+    start = (case["timeline"]["enable_us"][-1] + case["envelope"]["ripple_after_us"]) * 1e-6
+    crest = start + 0.25 / case["envelope"]["ripple_hz"] + 5e-6
+    crest = env_ripple_pct(waves.t, waves.iout, waves.qout, t_stop=crest, span=10e-6)
     assert crest < 2.0
 
 

@@ -14,3 +14,4 @@ amp_i_ua      = 52.0
 amp_q_ua      = 48.0
 amp_match_pct = 8.3333
 thd_dbc       = -44.0
+hd3_dbc       = -44.0
