@@ -84,7 +84,8 @@ set vddv = "$&vddv"
 * ------------------------------------------------------------------------------
 * Phases 0 and 2 bisect the code on the zero-phase frequency (f falls as the
 * code rises), 1 and 3 bisect vctl for unity loop gain, 4 reads the outputs,
-* 5 and 6 take the parasitic pull at codes 0 and 63.
+* 5 and 6 take the parasitic pull at codes 0 and 63 and, at 63, the FVF input
+* impedance.
 set ftarget = 1e6
 set code = 32
 set clo = 0
@@ -202,6 +203,8 @@ while $count < 40
         set gbest = $gz
         set abest = $angle
         set rbest = $ratio
+
+
         set code = 0
         set phase = 5
       else
@@ -211,6 +214,35 @@ while $count < 40
           set phase = 6
         else
           set f63 = $fz
+
+          * FVF input impedance at 1 MHz under the section's own drive, at
+          * code 63, where every bank unit is switched to nin, so the test
+          * current less R's current enters nin. R's current comes from the
+          * lone R. Section B's C current takes section A's admittance, since
+          * both run at the same code. The p and n inputs couple through vb,
+          * so n reads about 20 % below a drive at nin alone.
+          ac lin 1 1meg 1meg
+          let rr = -1/i(vpr)
+          let ira = (v(a_in) - v(xcore.a_pin))/rr
+          let ica = 1 - ira
+          let yc = ica/(v(a_in) - v(xcore.a_nin))
+          let irb = (v(ab) - v(xcore.b_pin))/rr
+          let icb = (v(ab) - v(xcore.b_nin))*yc
+          let zpa = mag(v(xcore.a_pin)/ira)
+          let zpb = mag(v(xcore.b_pin)/irb)
+          let zna = mag(v(xcore.a_nin)/ica)
+          let znb = mag(v(xcore.b_nin)/icb)
+          let zp = zpa
+          if zpb > zpa
+            let zp = zpb
+          end
+          let zn = zna
+          if znb > zna
+            let zn = znb
+          end
+          set rinp = "$&zp"
+          set rinn = "$&zn"
+          destroy all
           set count = 99
         end
       end
@@ -245,7 +277,16 @@ echo "f0_mhz = $&f0_mhz"
 echo "loop_gain = $&loop_gain"
 echo "iq_phase_deg = $&iq_phase_deg"
 echo "amp_match_pct = $&amp_match_pct"
+let rin_p_ohm = $rinp
+let rin_n_ohm = $rinn
+let rin_ohm = rin_p_ohm
+if rin_n_ohm > rin_p_ohm
+  let rin_ohm = rin_n_ohm
+end
 echo "pull_code0_pct = $&pull_code0_pct"
+echo "rin_p_ohm = $&rin_p_ohm"
+echo "rin_n_ohm = $&rin_n_ohm"
+echo "rin_ohm = $&rin_ohm"
 echo "pull_code63_pct = $&pull_code63_pct"
 .endc
 .end
