@@ -65,7 +65,7 @@ Idn     vdd    dn     20u
 * ------------------------------------------------------------------------------
 XMPb    vb     bias   vdd    vdd    sg13_lv_pmos w=4u l=2u $ copy kq_allpass.XMPb
 XMb1    vb     vb     vbx    0      sg13_lv_nmos w=6.7u l=1u $ copy kq_allpass.XMb1
-XRb     vbx    0      0      rppd   w=0.5u l=57.7u         $ copy kq_allpass.XRb
+XRb     vbx    0      0      rppd   w=0.5u l=63.5u         $ copy kq_allpass.XRb
 
 * ------------------------------------------------------------------------------
 * p input, broken at ap (drv_p to gate_p)
@@ -116,7 +116,7 @@ XMIc    bgb    biref  bni    0      sg13_lv_nmos w=4u l=0.5u $ copy kq_bias.XMIc
 XMIm    bni    bgb    0      0      sg13_lv_nmos w=2u l=2u $ copy kq_bias.XMIm
 XMPr    vrep   bias   vdd    vdd    sg13_lv_pmos w=4u l=2u $ copy kq_bias.XMPr
 XMR     vrep   vrep   vrs    0      sg13_lv_nmos w=10u l=1u $ copy kq_bias.XMR
-XRr     vrs    0      0      rppd   w=0.5u l=82.7u         $ copy kq_bias.XRr
+XRr     vrs    0      0      rppd   w=0.5u l=65.4u         $ copy kq_bias.XRr
 
 * ------------------------------------------------------------------------------
 * Buffer, broken at the inverting input

@@ -42,11 +42,13 @@ XMPt  itarget bias vdd vdd sg13_lv_pmos w=4u  l=2u     $ unit copy, 10 uA out
 * ------------------------------------------------------------------------------
 * vref level
 * ------------------------------------------------------------------------------
-* One pair VGS at the pair's current density and source level, plus 0.43 V on
-* rppd. The level follows the NMOS threshold, so the split tails keep 0.15 V.
+* One pair VGS at the pair's current density and source level, plus 0.34 V on
+* rppd. The level follows the NMOS threshold. At 0.43 V the z peak left XMPc
+* 0.2 V and the pair 0.08 V of VDS at ss; at 0.34 V the split tails still keep
+* 0.12 V at the sa trough at ff.
 XMPr  vrep bias vdd  vdd  sg13_lv_pmos w=4u   l=2u     $ unit copy, 10 uA
 XMR   vrep vrep vrs  vss  sg13_lv_nmos w=10u  l=1u     $ one pair finger, 1 uA/um as XMa
-XRr   vrs  vss  vss  rppd w=0.5u l=82.7u               $ 43 kOhm, 0.43 V at 10 uA
+XRr   vrs  vss  vss  rppd w=0.5u l=65.4u               $ 34 kOhm, 0.34 V at 10 uA
 
 * ------------------------------------------------------------------------------
 * vref buffer
