@@ -65,7 +65,7 @@ Idn     vdd    dn     20u
 * ------------------------------------------------------------------------------
 XMPb    vb     bias   vdd    vdd    sg13_lv_pmos w=4u l=2u $ copy kq_allpass.XMPb
 XMb1    vb     vb     vbx    0      sg13_lv_nmos w=6.7u l=1u $ copy kq_allpass.XMb1
-XRb     vbx    0      0      rppd   w=0.5u l=63.5u         $ copy kq_allpass.XRb
+XRb     vbx    0      0      rppd   w=0.5u l=57.7u         $ copy kq_allpass.XRb
 
 * ------------------------------------------------------------------------------
 * p input, broken at ap (drv_p to gate_p)

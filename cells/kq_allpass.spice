@@ -14,10 +14,10 @@ XC    in   nin       cap_cmim w=66.5u l=66.5u          $ 6.7 pF fixed part, tt t
 * ------------------------------------------------------------------------------
 * Follower gate bias
 * ------------------------------------------------------------------------------
-* vb sits one follower VGS above 0.33 V, so pin and nin rest at 0.33 V.
+* vb sits one follower VGS above 0.30 V, so pin and nin rest at 0.30 V.
 XMPb  vb   bias vdd  vdd  sg13_lv_pmos w=4u  l=2u      $ 10 uA unit copy
 XMb1  vb   vb   vbx  vss  sg13_lv_nmos w=6.7u l=1u     $ follower replica at 1.5 uA/um
-XRb   vbx  vss  vss  rppd w=0.5u l=63.5u               $ 33 kOhm, 0.33 V at 10 uA
+XRb   vbx  vss  vss  rppd w=0.5u l=57.7u               $ 30 kOhm, 0.30 V at 10 uA
 
 * ------------------------------------------------------------------------------
 * p input, flipped voltage follower
@@ -50,7 +50,7 @@ XRz   z    vref vss  rppd w=1u l=43.1u                 $ 11.2 kOhm, z swing 105 
 * Split tails carry no DC in the degeneration resistor, which saves headroom.
 XMa   d1   z    sa   vss  sg13_lv_nmos w=20u l=1u ng=2 $ gm/ID near 18, 1/gm about 2.8 kOhm
 XMb   d2   vref sb   vss  sg13_lv_nmos w=20u l=1u ng=2 $ matched to XMa
-XRd   sa   sb   vss  rppd w=1u l=40.6u                 $ 10.6 kOhm, unity at 10.8 uA per half at ss
+XRd   sa   sb   vss  rppd w=1u l=36u                   $ 9.4 kOhm, 4.7 kOhm per side
 XMta  sa   vctl ta   vss  sg13_lv_nmos w=2u  l=1u      $ half of the 40 uA tail
 XRta  ta   vss  vss  rppd w=1u l=30u                   $ 8 kOhm, vctl to current mostly resistive
 XMtb  sb   vctl tb   vss  sg13_lv_nmos w=2u  l=1u      $ other half
@@ -75,8 +75,7 @@ XMN2  c2   c2   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ as XMN1
 * Cascode gates
 * vcn holds the copies under the xo cascode at the diode's own VDS. vcl sits
 * lower, so the x+ and x- cascodes stay saturated while the next input node
-* swings down to 0.22 V (0.19 V with pin at 0.30 V cost 6 dB of HD2 at x+
-* at ff, where 4 Ut is 0.12 V).
+* swings down to 0.19 V.
 XMPk  vcn  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMKc  vcn  vcn  vk   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica, 1 uA/um as the cascodes
 XMKd  vk   vk   vss  vss  sg13_lv_nmos w=10.5u l=1.5u     $ mirror replica, 0.47 uA/um at L 1.5 um as XMN1
