@@ -44,8 +44,8 @@ XMPt  itarget bias vdd vdd sg13_lv_pmos w=4u  l=2u     $ unit copy, 10 uA out
 * ------------------------------------------------------------------------------
 * One pair VGS at the pair's current density and source level, plus 0.34 V on
 * rppd. The level follows the NMOS threshold. At 0.43 V the z peak left XMPc
-* 0.2 V and the pair 0.08 V of VDS at ss; at 0.34 V the split tails still keep
-* 0.12 V at the sa trough at ff.
+* 0.20 V and the pair 0.08 V of VDS at ss. At 0.34 V they keep 0.29 and 0.15 V,
+* and the split tails keep 0.16 V at the sa trough at ff.
 XMPr  vrep bias vdd  vdd  sg13_lv_pmos w=4u   l=2u     $ unit copy, 10 uA
 XMR   vrep vrep vrs  vss  sg13_lv_nmos w=10u  l=1u     $ one pair finger, 1 uA/um as XMa
 XRr   vrs  vss  vss  rppd w=0.5u l=65.4u               $ 34 kOhm, 0.34 V at 10 uA
