@@ -8,8 +8,97 @@
 * Allpass passives
 * ------------------------------------------------------------------------------
 * R and C meet at in. The trim bank sits in parallel with C, in to nin.
-XR    in   pin  vss  rppd w=1u l=61.5u                 $ 16 kOhm, 61.5 sq at 260 Ohm/sq
-XC    in   nin       cap_cmim w=66.5u l=66.5u          $ 6.7 pF fixed part, tt trims near the centre code
+* XR is four equal segments, which the layout interdigitates with those of the
+* other section. Each added pair of heads adds 70 Ohm, taken back in length.
+XR1   in   r1   vss  rppd w=1u l=15.2u                 $ 16 kOhm in all, 60.8 sq at 260 Ohm/sq and four pairs of heads
+XR2   r1   r2   vss  rppd w=1u l=15.2u                 $ second segment of XR
+XR3   r2   r3   vss  rppd w=1u l=15.2u                 $ third segment of XR
+XR4   r3   pin  vss  rppd w=1u l=15.2u                 $ fourth segment of XR
+* The fixed C is 83 bank units (80 fF each, 6.64 pF, tt trims near the centre
+* code), so that it shares one common-centroid array with both trim banks.
+XC_0   in   nin       cap_cmim w=7.3u l=7.3u
+XC_1   in   nin       cap_cmim w=7.3u l=7.3u
+XC_2   in   nin       cap_cmim w=7.3u l=7.3u
+XC_3   in   nin       cap_cmim w=7.3u l=7.3u
+XC_4   in   nin       cap_cmim w=7.3u l=7.3u
+XC_5   in   nin       cap_cmim w=7.3u l=7.3u
+XC_6   in   nin       cap_cmim w=7.3u l=7.3u
+XC_7   in   nin       cap_cmim w=7.3u l=7.3u
+XC_8   in   nin       cap_cmim w=7.3u l=7.3u
+XC_9   in   nin       cap_cmim w=7.3u l=7.3u
+XC_10  in   nin       cap_cmim w=7.3u l=7.3u
+XC_11  in   nin       cap_cmim w=7.3u l=7.3u
+XC_12  in   nin       cap_cmim w=7.3u l=7.3u
+XC_13  in   nin       cap_cmim w=7.3u l=7.3u
+XC_14  in   nin       cap_cmim w=7.3u l=7.3u
+XC_15  in   nin       cap_cmim w=7.3u l=7.3u
+XC_16  in   nin       cap_cmim w=7.3u l=7.3u
+XC_17  in   nin       cap_cmim w=7.3u l=7.3u
+XC_18  in   nin       cap_cmim w=7.3u l=7.3u
+XC_19  in   nin       cap_cmim w=7.3u l=7.3u
+XC_20  in   nin       cap_cmim w=7.3u l=7.3u
+XC_21  in   nin       cap_cmim w=7.3u l=7.3u
+XC_22  in   nin       cap_cmim w=7.3u l=7.3u
+XC_23  in   nin       cap_cmim w=7.3u l=7.3u
+XC_24  in   nin       cap_cmim w=7.3u l=7.3u
+XC_25  in   nin       cap_cmim w=7.3u l=7.3u
+XC_26  in   nin       cap_cmim w=7.3u l=7.3u
+XC_27  in   nin       cap_cmim w=7.3u l=7.3u
+XC_28  in   nin       cap_cmim w=7.3u l=7.3u
+XC_29  in   nin       cap_cmim w=7.3u l=7.3u
+XC_30  in   nin       cap_cmim w=7.3u l=7.3u
+XC_31  in   nin       cap_cmim w=7.3u l=7.3u
+XC_32  in   nin       cap_cmim w=7.3u l=7.3u
+XC_33  in   nin       cap_cmim w=7.3u l=7.3u
+XC_34  in   nin       cap_cmim w=7.3u l=7.3u
+XC_35  in   nin       cap_cmim w=7.3u l=7.3u
+XC_36  in   nin       cap_cmim w=7.3u l=7.3u
+XC_37  in   nin       cap_cmim w=7.3u l=7.3u
+XC_38  in   nin       cap_cmim w=7.3u l=7.3u
+XC_39  in   nin       cap_cmim w=7.3u l=7.3u
+XC_40  in   nin       cap_cmim w=7.3u l=7.3u
+XC_41  in   nin       cap_cmim w=7.3u l=7.3u
+XC_42  in   nin       cap_cmim w=7.3u l=7.3u
+XC_43  in   nin       cap_cmim w=7.3u l=7.3u
+XC_44  in   nin       cap_cmim w=7.3u l=7.3u
+XC_45  in   nin       cap_cmim w=7.3u l=7.3u
+XC_46  in   nin       cap_cmim w=7.3u l=7.3u
+XC_47  in   nin       cap_cmim w=7.3u l=7.3u
+XC_48  in   nin       cap_cmim w=7.3u l=7.3u
+XC_49  in   nin       cap_cmim w=7.3u l=7.3u
+XC_50  in   nin       cap_cmim w=7.3u l=7.3u
+XC_51  in   nin       cap_cmim w=7.3u l=7.3u
+XC_52  in   nin       cap_cmim w=7.3u l=7.3u
+XC_53  in   nin       cap_cmim w=7.3u l=7.3u
+XC_54  in   nin       cap_cmim w=7.3u l=7.3u
+XC_55  in   nin       cap_cmim w=7.3u l=7.3u
+XC_56  in   nin       cap_cmim w=7.3u l=7.3u
+XC_57  in   nin       cap_cmim w=7.3u l=7.3u
+XC_58  in   nin       cap_cmim w=7.3u l=7.3u
+XC_59  in   nin       cap_cmim w=7.3u l=7.3u
+XC_60  in   nin       cap_cmim w=7.3u l=7.3u
+XC_61  in   nin       cap_cmim w=7.3u l=7.3u
+XC_62  in   nin       cap_cmim w=7.3u l=7.3u
+XC_63  in   nin       cap_cmim w=7.3u l=7.3u
+XC_64  in   nin       cap_cmim w=7.3u l=7.3u
+XC_65  in   nin       cap_cmim w=7.3u l=7.3u
+XC_66  in   nin       cap_cmim w=7.3u l=7.3u
+XC_67  in   nin       cap_cmim w=7.3u l=7.3u
+XC_68  in   nin       cap_cmim w=7.3u l=7.3u
+XC_69  in   nin       cap_cmim w=7.3u l=7.3u
+XC_70  in   nin       cap_cmim w=7.3u l=7.3u
+XC_71  in   nin       cap_cmim w=7.3u l=7.3u
+XC_72  in   nin       cap_cmim w=7.3u l=7.3u
+XC_73  in   nin       cap_cmim w=7.3u l=7.3u
+XC_74  in   nin       cap_cmim w=7.3u l=7.3u
+XC_75  in   nin       cap_cmim w=7.3u l=7.3u
+XC_76  in   nin       cap_cmim w=7.3u l=7.3u
+XC_77  in   nin       cap_cmim w=7.3u l=7.3u
+XC_78  in   nin       cap_cmim w=7.3u l=7.3u
+XC_79  in   nin       cap_cmim w=7.3u l=7.3u
+XC_80  in   nin       cap_cmim w=7.3u l=7.3u
+XC_81  in   nin       cap_cmim w=7.3u l=7.3u
+XC_82  in   nin       cap_cmim w=7.3u l=7.3u
 
 * ------------------------------------------------------------------------------
 * Follower gate bias
