@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile -- kaza-quad simulation, trim, sign-off and tests
+# Makefile -- kaza-quad simulation, trim, layout, sign-off and tests
 # ------------------------------------------------------------------------------
 
 CORNER  ?= tt
@@ -53,11 +53,21 @@ gmid: $(STAMP)
 	$(PYTHON) -m kaza_quad.gmid
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The kit's PCells run in the klayout module of the EDA Python.
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each stops with an error, so nothing reads a missing result as a pass.
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
@@ -68,7 +78,7 @@ layout model datasheet:
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -428,8 +428,8 @@ def mirrored_group(kit, devices, names, split, nets_of):
 # group is ("single", names), ("mirror", names, pieces per finger) or ("res", names).
 
 SECTION_ROWS = [
-    ("ptap1", [("single", ["XS0", "XS1", "XS2", "XS3", "XS4", "XS5"]),
-               ("res", ["XRb", "XRz", "XRd", "XRta", "XRtb", "XRl"])]),
+    ("ptap1", [("single", ["XS0", "XS1", "XS2", "XS3", "XS4", "XS5"])]),
+    ("ptap1", [("res", ["XRb", "XRz", "XRd", "XRta", "XRtb", "XRl"])]),
     ("ptap1", [("single", ["XMta"]), ("mirror", ["XMa", "XMb"], 1), ("single", ["XMtb", "XMb1"])]),
     ("ptap1", [("single", ["XM1p"]), ("mirror", ["XM2p", "XM3p"], 2), ("single", ["XM4p", "XM1n"]),
                ("mirror", ["XM2n", "XM3n"], 2), ("single", ["XM4n"])]),
@@ -562,6 +562,10 @@ def resistor_array(layout, kit, canvas, allpass, placed, x_centre, y_base):
 # centred exactly. The two smallest weights take the cells nearest the centre.
 
 PATTERN = "ABBAABBABAABBAAB"
+# Every picofarad on an open switch's bottom plate adds to C, so the column
+# tracks and the buses of the bank nets are spaced well apart.
+COLUMN_TRACK = 1800
+BUS_TRACK    = 1200
 QUADS   = [(0, 7, 9, 14), (3, 4, 10, 13)]
 PLATE   = 8500   # Metal5 plate of one 7.3 um unit
 ROW_GAP = 700
@@ -623,9 +627,9 @@ def capacitor_array(canvas, kit, units, rows, top_y):
     nets_in = {}
     for (c, r), net in units.items():
         if net:
-            nets_in.setdefault(c, set()).add(net[2:])
+            nets_in.setdefault(c, set()).add(net.split("_")[-1])
     tracks = max(len(v) for v in nets_in.values())
-    gap_width = TRACK * tracks + 1400
+    gap_width = COLUMN_TRACK * tracks + 1400
     left = {}
     x = -MID_GAP // 2 - PLATE
     for c in range(half - 1, -1, -1):
@@ -659,10 +663,10 @@ def capacitor_array(canvas, kit, units, rows, top_y):
         if not net:
             continue
         order = sorted(nets_in[c])
-        k = order.index(net[2:])
+        k = order.index(net.split("_")[-1])
         edge = left[c] if c < half else left[c] + PLATE
         sign = -1 if c < half else 1
-        x = edge + sign * (TRACK + k * TRACK)
+        x = edge + sign * (TRACK + k * COLUMN_TRACK)
         y = row_y(r) + PLATE // 2
         canvas.box("Metal5", edge, y - 500, x + sign * 200, y + 500)
         canvas.via("Metal4", "Metal5", x, y)
@@ -806,7 +810,8 @@ def build(gds_path):
     shared = ["vdd", "vss", "vref", "vctl", "bias"] + [f"code{k}" for k in range(5, -1, -1)]
     own = [nets[key] for nets in (nets_a, nets_b) for key in ["in", "pin", "nin"] + [f"b{k}" for k in range(6)]]
     bus_nets = [nets_a[n] for n in shared] + own
-    bus_y = {net: -900 - k * TRACK for k, net in enumerate(bus_nets)}
+    probed = [nets[key] for nets in (nets_a, nets_b) for key in ("pin", "nin")]  # read by section_ac
+    bus_y = {net: -900 - k * BUS_TRACK for k, net in enumerate(bus_nets)}
     lowest = min(bus_y.values())
     tm_b = lowest - 3500
     tm_a = tm_b - 4000
@@ -862,7 +867,7 @@ def build(gds_path):
         if len(xs) < 2:
             sys.exit(f"kq_core.py: the bus of {net} reaches fewer than two places")
         canvas.box("Metal2", min(xs) - 200, y - WIRE // 2, max(xs) + 200, y + WIRE // 2)
-        if net in core_ports:
+        if net in core_ports or net in probed:
             canvas.label("Metal2", net, min(xs), y)
 
     # every device of the netlists must be placed
