@@ -65,11 +65,13 @@ Vlbq    lbq   half  0
 * Lone passives
 * ------------------------------------------------------------------------------
 * The same R, fixed C and bank unit as the sections, read alone, so the pull
-* is taken against this corner's own R and C.
+* is taken against this corner's own R and C. R is XR's four segments; the
+* fixed C is 75 bank units, so it is read as 75 times the lone unit.
 Vpr     pr   0  dc 0 ac 1
-XRp     pr   0  0  rppd w=1u l=61.5u
-Vpc     pc   0  dc 0 ac 1
-XCp     pc   0     cap_cmim w=66.5u l=66.5u
+XRp1    pr   rp1  0  rppd w=1u l=15.2u
+XRp2    rp1  rp2  0  rppd w=1u l=15.2u
+XRp3    rp2  rp3  0  rppd w=1u l=15.2u
+XRp4    rp3  0    0  rppd w=1u l=15.2u
 Vpu     pu   0  dc 0 ac 1
 XCu     pu   0     cap_cmim w=7.3u l=7.3u
 
@@ -265,8 +267,8 @@ end
 let amp_match_pct = 100*(r - 1)
 ac lin 1 1meg 1meg
 let rlone = 1/mag(i(vpr))
-let cfixed = mag(i(vpc))/(2*pi*1e6)
 let cunit = mag(i(vpu))/(2*pi*1e6)
+let cfixed = 75*cunit
 let fideal0 = 1/(2*pi*rlone*cfixed)
 let fideal63 = 1/(2*pi*rlone*(cfixed + 63*cunit))
 let pull_code0_pct = 100*($f0/fideal0 - 1)

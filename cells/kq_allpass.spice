@@ -14,8 +14,10 @@ XR1   in   r1   vss  rppd w=1u l=15.2u                 $ 16 kOhm in all, 60.8 sq
 XR2   r1   r2   vss  rppd w=1u l=15.2u                 $ second segment of XR
 XR3   r2   r3   vss  rppd w=1u l=15.2u                 $ third segment of XR
 XR4   r3   pin  vss  rppd w=1u l=15.2u                 $ fourth segment of XR
-* The fixed C is 83 bank units (80 fF each, 6.64 pF, tt trims near the centre
-* code), so that it shares one common-centroid array with both trim banks.
+* The fixed C is 75 bank units (80 fF each, 6.0 pF), so that it shares one
+* common-centroid array with both trim banks. The drawn core adds about 0.6 pF
+* at in, most of it on the open bank nets, so 75 units trim the extracted core
+* near code 25 at tt, where 83 units did on the schematic.
 XC_0   in   nin       cap_cmim w=7.3u l=7.3u
 XC_1   in   nin       cap_cmim w=7.3u l=7.3u
 XC_2   in   nin       cap_cmim w=7.3u l=7.3u
@@ -91,14 +93,6 @@ XC_71  in   nin       cap_cmim w=7.3u l=7.3u
 XC_72  in   nin       cap_cmim w=7.3u l=7.3u
 XC_73  in   nin       cap_cmim w=7.3u l=7.3u
 XC_74  in   nin       cap_cmim w=7.3u l=7.3u
-XC_75  in   nin       cap_cmim w=7.3u l=7.3u
-XC_76  in   nin       cap_cmim w=7.3u l=7.3u
-XC_77  in   nin       cap_cmim w=7.3u l=7.3u
-XC_78  in   nin       cap_cmim w=7.3u l=7.3u
-XC_79  in   nin       cap_cmim w=7.3u l=7.3u
-XC_80  in   nin       cap_cmim w=7.3u l=7.3u
-XC_81  in   nin       cap_cmim w=7.3u l=7.3u
-XC_82  in   nin       cap_cmim w=7.3u l=7.3u
 
 * ------------------------------------------------------------------------------
 * Follower gate bias

@@ -576,7 +576,7 @@ def assign_units(fixed, weights):
     """{(column, row): bottom net or None for a spare} for section A; weights is {net: units}."""
     columns = [c for c, side in enumerate(PATTERN) if side == "A"]
     total = fixed + sum(weights.values())
-    rows = math.ceil(total / len(columns))
+    rows = math.ceil(total / len(columns)) | 1  # odd, so the middle row holds centred quadruples
     centre = ((len(PATTERN) - 1) / 2, (rows - 1) / 2)
     free = {(c, r) for c in columns for r in range(rows)}
 
