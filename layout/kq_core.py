@@ -426,6 +426,8 @@ def mirrored_group(kit, devices, names, split, nets_of):
 # One section is drawn once. Section A is placed as drawn and section B as its
 # mirror image, so the two match by construction. Rows run bottom up; each
 # group is ("single", names), ("mirror", names, pieces per finger) or ("res", names).
+# A "fold" group is a mirrored group on two rows, the upper one the lower
+# turned half a turn, so each device is common-centroid in both directions.
 
 SECTION_ROWS = [
     ("ptap1", [("single", ["XS0", "XS1", "XS2", "XS3", "XS4", "XS5"])]),
@@ -434,8 +436,8 @@ SECTION_ROWS = [
     ("ptap1", [("single", ["XM1p"]), ("mirror", ["XM2p", "XM3p"], 2), ("single", ["XM4p", "XM1n"]),
                ("mirror", ["XM2n", "XM3n"], 2), ("single", ["XM4n"])]),
     ("ptap1", [("single", ["XMXk", "XMYk", "XMOk", "XMKc", "XMKd", "XMLc"])]),
-    ("ptap1", [("mirror", ["XMN1", "XMN2", "XMXn", "XMYn", "XMOn"], 2)]),
-    ("ntap1", [("mirror", ["XML1", "XML2", "XMC1", "XMC2", "XMXp", "XMYp", "XMOp"], 2)]),
+    ("ptap1", [("fold", ["XMN1", "XMN2", "XMXn", "XMYn", "XMOn"], 2)]),
+    ("ntap1", [("fold", ["XML1", "XML2", "XMC1", "XMC2", "XMXp", "XMYp", "XMOp"], 2)]),
     ("ntap1", [("single", ["XMPb", "XMPp", "XMPn", "XMPk", "XMPl"]), ("mirror", ["XMPd", "XMPc"], 1)]),
 ]
 
@@ -480,14 +482,21 @@ def draw_section(layout, kit, devices, placed):
                 for name in names:
                     device = devices[name]
                     items.append(mos_item(kit, device, device.nodes[:3], device.um("w"), device.count("ng")))
-            elif kind == "mirror":
+            elif kind in ("mirror", "fold"):
                 items += mirrored_group(kit, devices, names, group[2], lambda n: devices[n].nodes[:3])
             else:
                 for name in names:
                     device = devices[name]
                     items.append(res_item(kit, name, device.nodes[:2], device.um("w"), device.um("l")))
             placed.update(names)
-        block.add_row(items, tap, kit)
+        if any(group[0] == "fold" for group in groups):
+            if len(groups) != 1:
+                sys.exit("kq_core.py: a folded group must have its two rows to itself")
+            half = len(items) // 2
+            block.add_row(items[:half], tap, kit)
+            block.add_row(items[half:], tap, kit)
+        else:
+            block.add_row(items, tap, kit)
     spines = block.draw(-1500, set(SECTION_PORTS))
     return cell, block, spines
 
@@ -768,19 +777,7 @@ def build(gds_path):
     devices = section_devices(allpass, bank)
     check_bodies(devices)
     section, block, spines = draw_section(layout, kit, devices, placed)
-    centre_half = 18000
-    x_a = -centre_half - block.right
-    canvas.place(section, x_a, 0)
-    canvas.place(section, -x_a, 0, mirror=True)
-    drops = []  # (net, x, layer)
-    for local, x in spines.items():
-        if local not in SECTION_PORTS:
-            continue
-        for nets, at in ((nets_a, x_a + x), (nets_b, -(x_a + x))):
-            if local in OUTPUTS:
-                canvas.label("Metal3", nets[local], at, 300)
-            else:
-                drops.append((nets[local], at, "spine"))
+    drops = []  # (net, x, kind)
 
     # resistors
     r_spines = resistor_array(layout, kit, canvas, allpass, placed, 0, 0)
@@ -856,6 +853,19 @@ def build(gds_path):
         canvas.box("Metal3", x - WIRE // 2, y, x + WIRE // 2, bus_y["vss"] + 200)
         canvas.square("Via2", x, bus_y["vss"], VIA)
         drops.append(("vss", x, "riser"))
+
+    # sections, with their spines outside the array so that no spine meets a column track's stack
+    x_a = min(-18000 - block.right, riser_a - 1500)
+    canvas.place(section, x_a, 0)
+    canvas.place(section, -x_a, 0, mirror=True)
+    for local, x in spines.items():
+        if local not in SECTION_PORTS:
+            continue
+        for nets, at in ((nets_a, x_a + x), (nets_b, -(x_a + x))):
+            if local in OUTPUTS:
+                canvas.label("Metal3", nets[local], at, 300)
+            else:
+                drops.append((nets[local], at, "spine"))
 
     # spine drops and the buses themselves
     for net, x, kind in drops:
