@@ -44,7 +44,6 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 LABEL  = 25
-PIN    = 2
 
 TRACK      = 600    # pitch of every Metal2 track and Metal3 spine
 WIRE       = 300    # their width
@@ -189,9 +188,9 @@ def nm(value):
 
 
 class Item:
-    def __init__(self, kind, name, cell, width, top, bottom, terminals, mirror=False, decor=None):
+    def __init__(self, kind, name, cell, width, top, bottom, terminals, mirror=False, decor=None, margin=0):
         self.kind, self.name, self.cell = kind, name, cell
-        self.width, self.top, self.bottom = width, top, bottom
+        self.width, self.top, self.bottom, self.margin = width, top, bottom, margin
         self.terminals = terminals  # (net, x centre, y where the stub starts, "up" or "down")
         self.mirror, self.decor = mirror, decor or []
         self.x = 0
@@ -234,10 +233,8 @@ def mos_item(kit, device, nets, w, ng, mirror=False):
 def res_item(kit, name, nets, w, l):
     cell = kit.get("rppd", w=um(w), l=um(l), b=0)
     width, length = nm(w), nm(l)
-    item = Item("res", name, cell, width, length + 610, -610,
-                [(nets[0], width // 2, -430, "down"), (nets[1], width // 2, length + 430, "up")])
-    item.left = 200
-    return item
+    return Item("res", name, cell, width, length + 610, -610,
+                [(nets[0], width // 2, -430, "down"), (nets[1], width // 2, length + 430, "up")], margin=200)
 
 
 def tap_item(kit, kind, net):
@@ -263,7 +260,7 @@ class Block:
     """A rectangle of rows with one channel of tracks above and one below each."""
 
     def __init__(self, canvas):
-        self.canvas, self.rows, self.channels = canvas, [], []
+        self.canvas, self.rows = canvas, []
 
     def add_row(self, items, tap=None, kit=None):
         if tap:
@@ -272,7 +269,7 @@ class Block:
         for previous, item in zip([None, *items], items):
             if previous:
                 x += gap(previous, item)
-            x += getattr(item, "left", 0)
+            x += item.margin
             item.x = x
             x += item.width
         self.rows.append(items)
@@ -307,7 +304,6 @@ class Block:
             for (side, net), xs in points.items():
                 tracks.append((net, (down_y if side == "down" else up_y)[net], xs))
             y = base + top + (len(up) - 1) * TRACK + 300
-        self.top = y + 300
 
         # spines for nets on several channels and for ports
         uses = {}
@@ -333,7 +329,6 @@ class Block:
             ys = [ty for name, ty, _ in tracks if name == net]
             low = 0 if net in ports else min(ys) - 200
             canvas.box("Metal3", x - WIRE // 2, low, x + WIRE // 2, max(ys) + 200)
-        self.tracks, self.spines = tracks, spines
         self.right = max(item.x + item.width for items in self.rows for item in items)
         return spines
 
