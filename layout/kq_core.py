@@ -811,7 +811,7 @@ def build(gds_path):
 
     # column tracks up to their buses
     for (c, net), x in track_x.items():
-        canvas.box("Metal4", x - WIRE // 2, track_low[(c, net)] - 300, x + WIRE // 2, bus_y[net] + 200)
+        canvas.box("Metal4", x - 100, track_low[(c, net)] - 300, x + 100, bus_y[net] + 200)
         canvas.via("Metal2", "Metal4", x, bus_y[net])
         drops.append((net, x, "track"))
 
