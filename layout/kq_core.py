@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -612,8 +613,23 @@ def assign_units(fixed, weights):
             free -= set(extra)
         for cell in chosen:
             given[cell] = net
+    # Spares go in pairs about the middle row on the outer rows, chosen so that
+    # what is left for the fixed C keeps its centroid on the centre.
     spares = len(free) - fixed
-    for cell in sorted(free, key=lambda cell: (-distance(cell), cell))[:spares]:
+    if spares < 0:
+        sys.exit(f"kq_core.py: the array holds {len(free)} cells for {fixed} fixed units")
+    pairs = [((c, r), (c, rows - 1 - r)) for r in range(rows // 2) for c in columns
+             if (c, r) in free and (c, rows - 1 - r) in free]
+    pairs.sort(key=lambda pair: (-distance(pair[0]), pair[0]))
+    pairs = pairs[:max(spares, 2 * len(columns))]
+    offset = sum(c - centre[0] for c, _ in free)
+    best = min(itertools.combinations(pairs, spares // 2),
+               key=lambda chosen: (abs(2 * sum(p[0][0] - centre[0] for p in chosen) - offset),
+                                   -sum(distance(p[0]) for p in chosen)))
+    chosen = [cell for pair in best for cell in pair]
+    if spares % 2:
+        chosen += sorted(free - set(chosen), key=lambda cell: (-distance(cell), cell))[:1]
+    for cell in chosen:
         given[cell] = None
         free.discard(cell)
     for cell in free:
