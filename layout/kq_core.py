@@ -567,14 +567,15 @@ def resistor_array(layout, kit, canvas, allpass, placed, x_centre, y_base):
 # centred exactly. The two smallest weights take the cells nearest the centre.
 
 PATTERN = "ABBAABBABAABBAAB"
-# Every picofarad on an open switch's bottom plate adds to C, so the column
-# tracks and the buses of the bank nets are spaced well apart.
-COLUMN_TRACK = 1800
-BUS_TRACK    = 1200
 QUADS   = [(0, 7, 9, 14), (3, 4, 10, 13)]
 PLATE   = 8500   # Metal5 plate of one 7.3 um unit
 ROW_GAP = 700
 MID_GAP = 700
+
+# Every femtofarad on an open switch's bottom plate adds to C, so the column
+# tracks and the buses of the bank nets are spaced well apart.
+COLUMN_TRACK = 1800
+BUS_TRACK    = 1200
 
 
 def assign_units(fixed, weights):
@@ -638,7 +639,7 @@ def assign_units(fixed, weights):
 
 
 def capacitor_array(canvas, kit, units, rows, top_y):
-    """Draws the array with its top ring row's plates ending at top_y. Returns the risers and track ends."""
+    """Draws the array with its top ring row's plates ending at top_y. Returns column edges, row origins and tracks."""
     cell = kit.get("cmim", w="7.3u", l="7.3u")
     columns = len(PATTERN)
     half = columns // 2
@@ -668,7 +669,7 @@ def capacitor_array(canvas, kit, units, rows, top_y):
     ring = [(c, r) for c in range(-1, columns + 1) for r in range(-1, rows + 1) if c in (-1, columns) or r in (-1, rows)]
     for (c, r) in [*units, *ring]:
         canvas.place(cell, left[c] + 600, row_y(r) + 600)
-    dummies = ring + [cell_ for cell_, net in units.items() if net is None]
+    dummies = ring + [place for place, net in units.items() if net is None]
     for c, r in dummies:
         side = "left" if c < half else "right"
         if r in (-1, rows) and c not in (-1, columns):
