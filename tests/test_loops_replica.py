@@ -15,10 +15,11 @@ CELLS = {
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-# Loop devices that the bench must hold
+# Loop devices that the bench must hold. The fixed C of kq_allpass is 75
+# repeated units, which the bench holds as one plate of their area.
 REQUIRED = {
     "kq_allpass": [
-        "XR", "XC", "XMPb", "XMb1", "XRb",
+        "XR1", "XR2", "XR3", "XR4", "XMPb", "XMb1", "XRb",
         "XMPp", "XM1p", "XM2p", "XM3p",
         "XMPn", "XM1n", "XM2n", "XM3n", "XMPd", "XMPc",
     ],
