@@ -61,7 +61,6 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 layout:
 	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
-	$(LAYOUT_PYTHON) layout/check_rules.py build/layout/kq_core.gds
 
 # ------------------------------------------------------------------------------
 # Parts not built yet

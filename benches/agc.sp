@@ -2,7 +2,6 @@ kaza-quad amplitude loop gain by voltage injection at vctl
 * ------------------------------------------------------------------------------
 * agc.sp -- amplitude loop gain and phase margin
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 .include $ROOT/cells/kq_top.spice
 
 .param code   = 28

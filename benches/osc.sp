@@ -2,7 +2,6 @@ kaza-quad whole-macro oscillator, enable, disable and enable again
 * ------------------------------------------------------------------------------
 * osc.sp -- whole-macro transient with a disable and second enable
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 .include $ROOT/cells/kq_top.spice
 
 .param code = 28

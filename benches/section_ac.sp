@@ -2,7 +2,6 @@ kaza-quad section AC, loop broken at section A input
 * ------------------------------------------------------------------------------
 * section_ac.sp -- broken-loop angle and gain of the two sections
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

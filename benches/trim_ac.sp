@@ -2,7 +2,6 @@ kaza-quad trim coarse search on the broken-loop zero-phase frequency
 * ------------------------------------------------------------------------------
 * trim_ac.sp -- coarse trim code from the broken loop
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -2,7 +2,6 @@ kaza-quad trim transient of the whole macro at one code
 * ------------------------------------------------------------------------------
 * trim_tran.sp -- whole-macro transient at one trim code
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 .include $ROOT/cells/kq_top.spice
 
 * The trim command rewrites this line for each code it runs.
