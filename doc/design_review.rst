@@ -5,7 +5,7 @@ kaza-quad design review
 1 Findings
 ==========
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan, and a second time later by reading the plan against the specification. The table below holds each finding that a worked case showed, its severity, the fix and the test or run that covers it. R11 and R12 come from the second reading, in which nothing was simulated.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan, and a second time later by reading the plan against the specification. The table below holds each finding that a worked case showed, its severity, the fix and the test or run that covers it. R11 and R12 come from the second reading, in which nothing was simulated. R13 to R19 come from a review of the first working macro, made by reading its netlists and the whole-macro waveforms of one CI run at tt, ss and ff, whose mechanisms were estimates until a bench showed them.
 
 .. list-table::
    :header-rows: 1
@@ -76,3 +76,102 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - medium
      - kq_ctrl must size its count for the worst settling time at its highest accepted clock, and the whole-macro bench must check ready against the settled envelope.
      - Not yet built: kq_ctrl does not exist; the rule stands in signoff/pending with the settling times measured so far (envelope within 1 % of its final value up to 46 us after enable at ff, 62 us at the ff, 85 C, 1.14 V crossing; design notes, entry 13).
+   * - R13
+     - THD at ss and ff is led by the second harmonic, the pair runs at about twice the planned modulation at ss, and section B's DC is out of balance with XMPc short of headroom under vref.
+     - high
+     - section_hd (one section open loop) located the harmonics. At ss the third harmonic comes from the pair (modulation 0.63). At ff the second harmonic comes from the FVF inputs, whose input voltage holds a term in the square of its own current, so a 2 f0 current circulates through R and C, and from the x+ and x- stacks under the next input's swing. vref was lowered by 0.09 V (XRr 34 kOhm), which gives XMPc 0.29 V at the ss peak. Three attempts on sizes and levels are in the design notes (entry 15). The fixes that remain change the plan and were reviewed (R20 to R27), not built.
+     - osc at every corner (thd_dbc, hd2_dbc, hd3_dbc), section_hd at every corner (harmonics at z, x+, x- and xo, pair_modulation). Still open: THD is met at tt only, and the row stands in signoff/pending.
+   * - R14
+     - The envelope overshoots to about twice its settled value after each enable and settles within 1 % only 21 to 46 us after it.
+     - medium
+     - See the design notes (entry 17) for the preset released on amplitude.
+     - osc prints overshoot_pct and settle_us (worse enable), held by the project rows startup_overshoot (25 %) and startup_settling (40 us); tests/test_measure.py (overshoot and settling cases in both enable orders).
+   * - R15
+     - The FVF input resistance is never measured, so a regression of the FVF loop gain would hide behind the trim.
+     - medium
+     - section_ac prints the input impedance at p and n at 1 MHz, worst of both sections. It reads about 240 Ohm at tt, against the plan's 100 Ohm, because the FVF loop gain (gm1 ro1 gm2) is a third of what the plan assumed. Three attempts are in the design notes (entry 16). The fix that reaches the budget, a regulated FVF, changes the plan and was reviewed (R20 to R22), not built.
+     - section_ac at every corner under mismatch (rin_p_ohm, rin_n_ohm, rin_ohm), row fvf_input_resistance. Still open, in signoff/pending.
+   * - R16
+     - kq_ota is not the five-transistor OTA that the specification names, and the deviation is written nowhere.
+     - low
+     - See the design notes (entry 18).
+     - agc at tt with a five-transistor core, recorded in the design notes; agc at every corner.
+   * - R17
+     - iout and qout carry several microamperes of DC, unwelcome at an electrode.
+     - low
+     - osc prints the DC of each output. The lower vref of R13 took qout's DC at ss from +9.1 to +6.4 uA.
+     - osc at every corner (dc_i_ua, dc_q_ua), reported in the README table.
+   * - R18
+     - The two halves of the pair reach the outputs through unequally loaded nodes, so the 2 f0 terms may not cancel.
+     - medium
+     - Not isolated. section_hd shows x+ and xo, which take i1 and i2 through the same nodes, differing by up to 7 dB in HD2 at ff, which the output-stack headroom of R13 explains without the load difference.
+     - section_hd HD2 at x+, x- and xo at every corner, and osc hd2_dbc at every corner.
+   * - R19
+     - With en already high at power-up, the preset window never opens and vctl climbs only on the clamp.
+     - medium
+     - See the design notes (entry 17).
+     - powerup at every corner (vdd ramped from 0 in 10 us with en high), row powerup_startup at 40 us.
+
+2 Review of the proposed allpass changes
+========================================
+
+The distortion and input-resistance work of R13 and R15 ended in four proposed changes to kq_allpass, none of them built: A, a regulated FVF input (a common-source gain stage driving each follower gate, its rest level taken from a replica at vbx); B, a level shift between ap and the mirror gates; C, half the loop current with xo at ten times the pair difference; D, R at 12 kOhm with C scaled by 4/3. A reviewer who had no part in them and had only the specification, the plan and the proposal worked them through by hand, with small operating-point and AC runs on the kit's models. The table below holds its findings. Each must be answered before the change is built, so each is covered by nothing yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 38 8 30 12
+
+   * - Id
+     - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A
+     - The gain stage's current is set by a fixed gate voltage on a subthreshold device, 1.63 uA at tt but 0.076 uA at ss, -40 C with bcs passives, where the input resistance at 1 MHz returns to 192 Ohm.
+     - medium
+     - Bias each gain stage with a defined current from kq_bias, for example a small error amplifier with vbx on its other gate, and add the ss, bcs crossing to the loops bench.
+     - not built
+   * - R21
+     - A
+     - The input rests at vbx, an IR drop on rppd that follows the passives, 0.273 V at ff with bcs, so the input trough falls to 0.160 V and the x+ and x- stacks lose 30 mV.
+     - medium
+     - Take the rest level from a transistor-referred node, such as vb less the VGS of a follower replica.
+     - not built
+   * - R22
+     - A with D
+     - Without the FVF input resistance the untrimmed frequency rises by at least 1.2 %, and D lowers the parasitic pull from about 6 to 4.5 %, so the ff code moves from 58 to about 61, one or two codes from the end of the bank.
+     - medium
+     - Raise the fixed C by the measured shift and print the pull at codes 0 and 63 again at ss and ff.
+     - not built
+   * - R23
+     - C
+     - With 2/gm at most a quarter of the denominator the section gain cannot exceed 1.33, so a start-up gain of 1.15 needs gm times 2.09. With today's preset step of 1.35 the start-up gain is 1.07 and start-up takes about 43.5 us.
+     - high
+     - Size the preset, clamps and OTA range for a gm step of at least 2.1, or keep 2/gm near 0.4 of the denominator.
+     - not built
+   * - R24
+     - C
+     - The amplitude loop's plant gain falls with the 2/gm share by at least half, which takes the margin at tt from 68 to about 55 degrees.
+     - medium
+     - Raise the OTA transconductance or its integrator equivalent by the measured loss.
+     - not built
+   * - R25
+     - C
+     - xo's standing current is the output peak over twice the modulation, 200 uA per section at a modulation of 0.125, so the typical supply rises to about 860 uA.
+     - medium
+     - Budget the supply again, or set the tail half near 12.5 uA (modulation 0.2).
+     - not built
+   * - R26
+     - D
+     - Scaling C by 4/3 adds 4.15 pF per section (8.3 pF, about 5500 um2 for the core), not the 2.2 pF proposed, and after C the headroom that it buys halves.
+     - low
+     - Budget the array from 4.15 pF per section and decide on D after C.
+     - not built
+   * - R27
+     - B
+     - The input resistance stays at 177 to 530 Ohm, and the level-shift resistor puts a pole in the FVF loop that needs about 2.7 pF of bypass per input.
+     - low
+     - Prefer A with the fixes of R20 and R21.
+     - not built

@@ -103,3 +103,115 @@ Attempt 3 stands. The smaller fixed C also centres the trim: the typical process
 The start-up row times the envelope to 90 % of its settled value, but a user of the macro needs the envelope settled before demodulating. Read from the osc runs of the final design (envelope as half the peak-to-peak of iout in each 1 us window, against the mean of the last 10 us), the envelope comes within 1 % of its final value 21 to 23 us after enable at tt, 37 to 38 us at ss and 45 to 46 us at ff, and 62 us after the second enable at the ff, 85 C, 1.14 V crossing with bcs passives. At that crossing the envelope overshoots by 31 % (59.4 uA against 45.2 uA) and the tail decays with a time constant of about 8 us, since the amplitude loop's pull-down is held weak to keep the ripple rows met (note 5). The osc bench's sustained-oscillation check compares the last 10 us with a window 50 us earlier and rejects that run, so the crossing has no figure. The design before note 12 behaves the same way at that crossing (overshoot to 56.9 uA after the first enable, decay with about 13 us), and passed the check only narrowly, coming within 1 % 43 us after its second enable. The slow tail follows from the loop gain: the agc bench puts the crossover at that crossing at 15 kHz with 97 degrees of margin, below the integrator's zero near 27 kHz, so the closed loop has a real pole near the crossover (a time constant of about 10 us). Raising the gain there without lowering the typical margin (68 degrees at 39 kHz) needs a loop gain that varies less over the corners, which has not been tried yet.
 
 The settling times above are what kq_ctrl must wait for before it raises ready (design review R12); the crossing stands in signoff/pending until the loop settles there within the bench's window.
+
+## 14 Where the harmonics arise in one section
+
+benches/section_hd.sp (bench `section_hd`) drives one kq_allpass at its input with 10 uA peak at 1 MHz from a current source with a 10 MOhm shunt. Its x+ and x- each drive a replica section input with its own trim bank, and xo drives 1 kOhm to vdd/2. Bias and vref come from a kq_bias. The deck bisects the code on the x+ phase at 1 MHz (-90 degrees at the section's own f0), then bisects vctl on the product of the x+ and x- gains (the loop gain), and runs a 20 us transient there. Harmonics come from ngspice's fourier over the last period. pair_modulation is the largest excursion of each pair side current about that side's mean tail current, worst side, with the side currents rebuilt from the tail and degeneration resistor voltages and lone copies of those resistors read at the corner. The deck's code and vctl agree with section_ac (ss code 10 and 0.560 V against 10 and 0.561 V, ff 47 and 0.575 V against 47 and 0.578 V).
+
+The design of note 12 reads as below (section_hd).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code | 26 | 10 | 47 |
+| vctl (V) | 0.537 | 0.560 | 0.575 |
+| HD2 / HD3 at z (dBc) | -52.5 / -67.0 | -43.3 / -56.1 | -39.1 / -48.7 |
+| HD2 / HD3 at x+ (dBc) | -49.6 / -44.7 | -45.1 / -36.7 | -35.3 / -58.1 |
+| HD2 / HD3 at x- (dBc) | -49.1 / -44.9 | -48.0 / -36.9 | -36.5 / -57.0 |
+| HD2 / HD3 at xo (dBc) | -50.2 / -45.0 | -41.0 / -36.9 | -42.0 / -54.0 |
+| tail half (uA) | 11.5 | 8.9 | 17.4 |
+| pair_modulation | 0.46 | 0.63 | 0.34 |
+| xo DC (uA) | -2.9 | +1.4 | -6.2 |
+
+The node extremes over the last period (by hand) show four mechanisms.
+
+1. Third harmonic at ss. HD3 is -37 dBc at x+, x- and xo but -56 dBc at z, so it arises in the pair, which runs at 0.63 modulation on 8.9 uA per side.
+2. Headroom under vdd at ss. With vref at 0.84 V on 1.14 V the z peak reaches 0.94 V, so XMPc keeps 0.20 V. The pair drain d1 falls to 0.61 V while sa rises to 0.535 V, so XMa has 0.075 V of VDS at the z peak.
+3. Second harmonic at z at ff (-39 dBc). With 0 V probes in a copy of the cell, Ip and In each carry about 87 nA of 2 f0 in opposite phase. The current circulates from pin through R and C to nin, because each FVF input voltage holds a term in the square of its own current while Ip and In are in quadrature, and it appears twice in Iz = In - Ip. The follower M1p has 0.10 V of VDS (ap - pin) at the ap trough at ff, where 4 Ut is 0.12 V. section_ac reads an FVF input resistance of 244 Ohm at tt and 363 Ohm at ff.
+4. Second harmonic at x+ and x- at ff (-35 to -36 dBc, xo -42 dBc). The next input swings 0.19 to 0.41 V, and the x+ cascode source xk runs 0.107 to 0.143 V, so XMXn and XMXk both reach the edge of saturation at the trough. With x+ and x- held at a fixed 0.3 V instead of a replica input (by hand), HD2 at x+ fell from -34.3 to -40.3 dBc. xo sits at vdd/2 under the higher vcn and is clear of this.
+
+Mechanism R18 of the design review (unequal loads on d1, d2 and c1, c2) was not isolated. x+ and xo take i1 and i2 through the same nodes and still differ by up to 7 dB at ff, which the output-stack headroom of item 4 explains.
+
+## 15 Attempts at the second and third harmonic
+
+The table below gives each attempt with its figures. Open-loop figures are the worst output of section_hd. THD, HD2 and HD3 in the last column are the osc bench's, worse of I and Q.
+
+| Attempt | Change | section_hd worst HD2 / HD3 (dBc) | osc THD (HD2 / HD3), dBc |
+|---|---|---|---|
+| 0 | design of note 12 | ss -41.0 / -36.7, ff -35.3 / -48.7 | tt -43.5, ss -35.4, ff -35.9 |
+| 1 | vref 0.09 V lower (XRr 43 to 34 kOhm) | tt -48.7 / -44.0, ss -46.9 / -36.9, ff -34.3 / -49.0 | tt -43.9 (-45.7 / -48.3), ss -37.5 (-39.0 / -42.6), ff -35.1 (-35.2 / -53.8) |
+| 2 | as 1, XRd 9.4 to 10.6 kOhm, XRb 30 to 33 kOhm (pin and nin at 0.33 V) | tt -43.6 / -54.5, ss -46.6 / -43.6, ff -35.2 / -46.8 | tt -42.3 (-42.5 / -58.0), ss -42.1 (-43.1 / -49.1), ff -38.2 (-38.2 / -61.1) |
+| 3 | as 2, XRb 31.5 kOhm (pin at 0.315 V) | ff -35.7 / -47.7 (by hand) | tt -43.5 (-43.8 / -55.5), ff -37.6 (-37.6 / -59.1) |
+
+Attempt 1 holds every row that the design of note 12 meets (checks below). XMPc keeps 0.29 V at the ss z peak, qout DC at ss falls from +9.1 to +6.4 uA, and HD2 at ss falls from -36.5 dBc (design review R13) to -39.0 dBc in the whole macro. At ff the lower vref costs 0.8 dB. The supply current is 0.710 mA at tt.
+
+Attempt 2 raised the ss tail half at unity gain from 8.3 to 10.8 uA (pair_modulation 0.65 to 0.59), which took HD3 at ss from -37 to -44 dBc open loop and -42.6 to -49.1 dBc closed loop. The higher pin level cleared most of the output-stack loss at x+. It also broke three rows that attempt 1 meets:
+
+| Row | Attempt 1 | Attempt 2 | Command |
+|---|---|---|---|
+| agc_margin at tt (at least 60 degrees) | 68.3 | 54.1 (56.7 with XRd alone) | `agc --corner tt` |
+| amp_match_mismatch at ff (at most 3 %, 20 samples) | 2.44 | 3.78 | `section_ac --corner ff` |
+| amp_match at ff, nominal devices | 0.91 % | 1.84 % (2.15 % with XRd alone) | `section_ac --corner ff --samples 0` |
+| startup_settling at ff (at most 40 us) | 38.4 | 43.5 | `osc --corner ff` |
+
+The likely reasons, not isolated by a run, are that a more linear pair compresses the amplitude less, so the envelope comes closer to an integrator and the amplitude loop loses phase at its crossover (36 kHz), and that the larger ff tail (about 20 uA per side) leaves the x+ and x- copies with less headroom, which moves their gains apart. Both need changes outside kq_allpass (kq_ota's integrator zero, and the plan change C of the design review, section 2), so the committed design is attempt 1 with the note 12 degeneration and FVF level. Attempt 3 is the third attempt that missed at ff, so the circuit was not changed further.
+
+Open-loop trials that were rejected before an osc run (section_hd by hand):
+
+| Trial | Result |
+|---|---|
+| XRd 12 and 14 kOhm with vref unchanged | tail 18 and 27 uA at ss, but the tails and XMa leave saturation, HD2 -33 and -24 dBc at ss; 22 uA at tt, about 0.96 mA of supply |
+| pin at 0.36 V, vref 0.34 V lower | z HD2 -30.7 dBc at ff (M1p left about 0.07 V of VDS) |
+| x+ and x- copies without their cascodes | HD2 at x+ -32 dBc at ss and -32.5 dBc at ff, because the copy VDS follows the next input |
+| vcl replica XRl at 18 and 15 kOhm (attempt 2 otherwise) | x+ and x- HD2 -35 to -33 dBc at ff, worse than 21 kOhm |
+| FVF at 40 uA (XMPp, XMPn 16 um, M1 to M4 scaled) | z HD2 -38.4 dBc at ff, 0.8 dB better, 80 uA more supply |
+| M2 and M3 at 12/3, 6/1.5 or 4/4 um | z HD2 -29 to -30 dBc at ff |
+
+One trial points the other way and was not taken to the osc bench because the attempts were used up: with attempt 2 and XRl at 24 kOhm (copies near 0.12 V) x+ HD2 at ff read -42.6 dBc against -38.3 dBc at 21 kOhm, and x- -36.1 against -35.2 dBc.
+
+z HD2 at ff against the pin level (attempt 2 otherwise, by hand) was -38.0, -40.7, -37.6 and -30.7 dBc at 0.30, 0.315, 0.33 and 0.36 V. The pin level is held between the FVF follower's VDS and the x+ and x- stacks below the next input, and neither side can be met at ff by sizing. The plan changes that would meet it were reviewed (design review, section 2, R20 to R27) and are not built.
+
+The committed design (attempt 1) was checked as below.
+
+It was run on every bench that the vref level touches, one corner a run (`loops --corner CORNER`, `agc --corner CORNER`, `section_ac --corner CORNER` with and without `--samples 0`). The agc margin at ss moved from 91.8 degrees (README table) to 72.5 degrees and its crossover up to 52 kHz (the cause was not looked into), and at ff from 96.7 to 86.7 degrees. Both hold the 60 degree row.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc THD (HD2 / HD3), dBc | -43.9 (-45.7 / -48.3) | -37.5 (-39.0 / -42.6) | -35.1 (-35.2 / -53.8) |
+| osc dc_i_ua / dc_q_ua | -2.94 / +0.96 | -2.45 / +6.36 | -2.79 / -0.92 |
+| osc settle_us | 21.6 | 36.9 | 38.4 |
+| section_hd pair_modulation | 0.49 | 0.65 | 0.38 |
+| section_ac angle / amplitude match, nominal | 90.53 deg / 0.19 % | not run | 90.55 deg / 0.91 % |
+| section_ac 20 samples | not run | 90.23 to 91.02 deg, at most 2.39 % | 90.26 to 90.96 deg, at most 2.44 % |
+| loops pm_deg | 65.9 | 63.3 | 70.3 |
+| agc agc_pm_deg (crossover) | 68.3 (40.3 kHz) | 72.5 (51.9 kHz) | 86.7 (21.5 kHz) |
+| rin_ohm (section_ac) | 244.5 | 164.7 to 176.1 (samples) | 363 (nominal), 340 to 386 (samples) |
+
+## 16 FVF input impedance
+
+The section_ac bench now prints the input impedance of both FVF inputs of both sections at 1 MHz (rin_p_ohm, rin_n_ohm, worst as rin_ohm), taken at code 63 from the voltages at a_in, a_pin and a_nin and the test current, with R's current from the bench's lone R. It reads 244 Ohm at p and 197 Ohm at n at tt on the schematic, 176 Ohm at ss and 340 to 386 Ohm at ff under mismatch, against the plan's 100 Ohm. A drive at pin or nin alone (kq_allpass by itself, 1 A of AC into one input) reads 237 and 239 Ohm at 1 MHz and 239 Ohm at 10 kHz at tt, so the impedance is resistive and the FVF loop gain is low, not a pole. The n side reads about 20 % lower under the section's own drive because the two inputs couple through the shared follower gate vb.
+
+At tt the follower M1p (20/1 um at 29 uA) has gm 0.47 mS and gds 24 uS (gm/gds 20 at 0.18 V of VDS), and M2p (6/3 um) has gm 0.19 mS, so Rin is close to 1/(gm1 ro1 gm2), 268 Ohm. The attempts below were run with the single-section drive at pin at tt (schematic, outside signoff, on a copy of the cell).
+
+| Attempt | Change | Rin at 1 MHz |
+|---|---|---|
+| 1 | M1 at 40/2, 60/3, 20/2 and 10/2 um, M2 and M3 at 3/3, 4/3, 6/1.5, 12/3 and 3/1.5 um | best 200 Ohm (M1 60/3, M2 4/3). A wider or shorter M2 lowers VGS2, so M1's VDS falls and its gds rises (12/3 um: 873 Ohm) |
+| 2 | M1 at 40/2 um with XMb1 at 13.4/2 um, input rest about 0.28 V | 187 Ohm |
+| 3 | regulated FVF: each follower gate driven by a common-source NMOS (2/2 um) whose gate is the input, its PMOS load mirrored from a replica with its gate at vbx (0.30 V) | 7.8 Ohm at 100 kHz, 38 Ohm at 1 MHz and 118 Ohm at 3 MHz, input at 0.296 V; an unreplicated 8/1 um stage rested the input at 0.22 V |
+
+No size of the plain FVF reaches 100 Ohm at 30 uA, because gm2 times gm1 ro1 would have to reach about 0.01 S. The regulated FVF of attempt 3 changes the plan, and its review (design review, section 2, R20 to R22) found that its gain stage starves at ss with bcs passives and that its rest level follows the passives, so it is not built. The row fvf_input_resistance stands in signoff/pending. The same low loop gain is one source of the second harmonic at ff (entry 14).
+
+## 17 Drawing the core
+
+layout/kq_core.py draws kq_core from the kit's PCells, one section drawn once and placed as drawn for A and mirrored about the centre line for B. The R of both sections are four series segments each (XR1 to XR4), placed in one row in the order A B B A B A A B with a shorted dummy at each end. The fixed C and both trim banks share one array of 7.3 um unit capacitors, 16 active columns in the order ABBAABBA BAABBAAB, in a ring of shorted dummies. Weights 4 to 32 take whole orbits of four cells about the centre, weights 1 and 2 the cells nearest it. In each section the pair, the pair loads with their output copies, the NMOS diodes with their copies and the FVF mirrors M2 and M3 are split into single fingers, interleaved and mirrored about the group's centre. Failures met on the way are listed below, each checked with `signoff extract` and `signoff run signoff/kq_core.toml --only drc,lvs`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| R chain open at a_in and b_pin in the first extraction | each Metal2 track stopped half a wire short of the Metal3 spine, so the Via2 hung outside it | tracks run 0.2 um past the spine |
+| NBL.a at every ntap1 (maximal deck) | the deck grows nBuLay 1 um inside every NWell wider than 3 um, and a tap near the well edge left a strip under 1 um beside the PCell's own | the row NWell reaches 1.4 um past every tie |
+| M5.d at the dummy ring's vss ties | the Metal5 strap stopped 0.4 um short of its pad | the strap runs through the pad |
+| extracted core trimmed at code 14 (tt) and 1 (ss) against 25 on the schematic | an open switch leaves its bottom-plate net floating, and that net's capacitance (130 to 640 fF, mostly neighbouring column tracks and buses at 0.6 um pitch) adds to C in series with the weight | switches on their own short row, column tracks at 1.8 um pitch and minimum width, buses at 1.2 um; the open weights add 0.63 pF at code 0 against 0.9 pF |
+| trim still about eight codes low on the extracted core | the remaining layout capacitance at in | fixed C from 83 to 75 units (6.64 to 6.0 pF); the drawn core trims at code 25 (tt), 10 (ss) and 48 (ff) in core_ac, and the schematic alone about eight codes higher |
+| sections 217 um wide | the 66 fingers of the pair loads and copies on one row | that group and the NMOS copies folded on two rows each; core area from 2.26e5 to 1.77e5 um2 |
+| fixed C centroid 0.67 column pitch off centre | the spare cells were the ones farthest from the centre | spares chosen in pairs about the middle row, centroid within 0.007 pitch |
+
+The series segments cost three more pairs of rppd heads (about 35 Ohm each), taken back in length (15.2 um each, 16.0 kOhm in all by the kit's model). The section_ac and loops benches copy the segmented R and the unit C for their lone passives.
