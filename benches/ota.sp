@@ -24,11 +24,13 @@ XMboff  bias   en    vddr vddr sg13_lv_pmos w=2u l=0.13u
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* vset through the set load, vpk through the detector filter; a 10 mV, 2 MHz
-* tone on vpk from 8 to 18 us, then a 100 mV overshoot from 20 us.
+* vset through the set load, vpk through the detector filter. vpk is zero at
+* enable, as after a disable, and reaches vset at 4 us, which closes the preset
+* window; a 10 mV, 2 MHz tone on vpk from 8 to 18 us, then a 100 mV overshoot
+* from 20 us.
 Vset    inp_s  0  {vsetv}
 Rset    inp_s  inp  200k
-Vpk     inn_a  0  dc {vsetv+dinn} pwl(0 {vsetv+dinn} 20u {vsetv+dinn} 20.1u {vsetv+dinn+0.1})
+Vpk     inn_a  0  dc {vsetv+dinn} pwl(0 0 4u 0 4.1u {vsetv+dinn} 20u {vsetv+dinn} 20.1u {vsetv+dinn+0.1})
 Vrip    inn_s  inn_a  dc 0 sin(0 10m 2meg 8u 0 0 0)
 Rpk     inn_s  inn  600k
 Cin     inp    0  0.6p
@@ -66,7 +68,7 @@ Vgm     vgm 0 {vop}
 
 .control
 set num_threads=1
-save v(vz) v(vctl) v(xdut.c) v(xdut.pb) i(vtm1) i(vdd) i(vgm) v(en) @n.xdut.xmpd.nsg13_lv_pmos[ids]
+save v(vz) v(vctl) v(xdut.c) v(xdut.pb) i(vtm1) i(vdd) i(vgm) v(en) @n.xdut.xmkx.nsg13_lv_nmos[ids]
 
 * ------------------------------------------------------------------------------
 * Enable, preset window, ripple and pull-down
@@ -84,7 +86,7 @@ print preset_tail_ua
 meas tran idd     avg i(vdd) from=10u to=18u
 let idd_ua = -1e6*idd
 print idd_ua
-meas tran pulldown_ua max @n.xdut.xmpd.nsg13_lv_pmos[ids] from=20u to=26u
+meas tran pulldown_ua max @n.xdut.xmkx.nsg13_lv_nmos[ids] from=20u to=26u
 meas tran v20 find v(vctl) at=20u
 meas tran v25 find v(vctl) at=25u
 let pulldown_drop_mv = 1000*(v20 - v25)
@@ -130,8 +132,9 @@ meas ac hmid find vm(vz) at=100k
 let gmr = hmid
 print gmr
 
-* Upper clamp with vpk far below vset, lower with vpk just above it
-alter Vpk dc = 0.1
+* Upper clamp with vpk far below vset but above the window's release level,
+* lower with vpk just above vset
+alter Vpk dc = 0.3
 op
 let clamp_hi_v = v(vctl)
 let clamp_hi_tail_ua = 1e6*i(vtm1)

@@ -61,41 +61,73 @@ XRt4  rt3    vss  vss    rppd w=1u   l=30u                  $ as XRt1
 
 * Clamps
 XMCl  vdd    glo  out    vss  sg13_lv_nmos w=0.5u l=40u     $ sources tens of nA once out falls to lo
-XMCh  out    out  hi     vss  sg13_lv_nmos w=0.5u l=80u     $ sinks once out is a diode drop above hi
+XMCh  out    out  hs     vss  sg13_lv_nmos w=0.5u l=80u     $ sinks once out is a diode drop above hi
+* hi falls to 0 V while disabled, and XMCh would then drain c through out.
+XMCs  hs     en   hi     vss  sg13_lv_nmos w=1u   l=0.13u   $ opens the upper clamp while disabled
 
 * ------------------------------------------------------------------------------
-* Fast pull-down
+* Overshoot pull-down
 * ------------------------------------------------------------------------------
-* The inn side is four times wider, so kq rises only once inn exceeds inp by
-* n kT/q ln 4, about 45 mV or 10 % of vset.
+* The inn side is twice as wide, so kq carries current only once inn exceeds
+* inp by n kT/q ln 2, about 5 % of vset. The copy pulls out rather than c, so
+* 10 nA lowers vctl by 8 mV at once while c moves only 1.3 mV/us. Both
+* sources sit at ht, so XMKx sees a negative VGS while off and does not leak
+* from out at ff and 85 C.
 XMKt  sk     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
 XMKp  kq     inp  sk     vdd  sg13_lv_pmos w=1u   l=2u      $ weak inversion, unit width
-XMKn  kd     inn  sk     vdd  sg13_lv_pmos w=4u   l=2u      $ four units, sets the offset
+XMKn  kd     inn  sk     vdd  sg13_lv_pmos w=2u   l=2u      $ two units, sets the dead zone
 XMKd  kd     kd   vss    vss  sg13_lv_nmos w=2u   l=2u      $ mirror load
 XMKm  kq     kd   vss    vss  sg13_lv_nmos w=2u   l=2u      $ as XMKd
-* A PMOS held off with its gate at vdd, because an NMOS with its gate at 0 V
-* still leaks about 1 nA from the capacitor at ff and 85 C.
-XMQp  kqb    kq   vdd    vdd  sg13_lv_pmos w=0.5u l=1u      $ long, kq moves slowly
-XMQn  kqb    kq   vss    vss  sg13_lv_nmos w=0.5u l=1u      $ as XMQp
-XMPd  vss    kqb  c      vdd  sg13_lv_pmos w=0.5u l=12u     $ about 0.13 uA, trims the overshoot without undershoot
+XMKo  kq     kq   ht     vss  sg13_lv_nmos w=3u   l=4u      $ takes the excess of XMKp over XMKm
+XMKx  out    kq   ht     vss  sg13_lv_nmos w=0.5u l=4u      $ a sixth of it, at most 70 nA
+* kq would float while disabled, and XMKx then drained c through out.
+XMKz  kq     enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ kq to vss while disabled
 
 * ------------------------------------------------------------------------------
 * Preset window
 * ------------------------------------------------------------------------------
-* The timer charges from a bias copy, so the window opens only once bias is up
-* and closes about 3 us later.
+* The window closes once vpk passes ht, about 0.2 vset, and opens again only
+* while vpk lies below ht3, about 0.05 vset. vpk is zero after every enable
+* and at power-up, so the window opens as soon as bias is up, whatever the
+* order of en and the supply. The detector reads a fast-growing envelope about
+* 1.5 us late, so the release level is low.
+XMWc  sw     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
+XMWa  wa     inn  sw     vdd  sg13_lv_pmos w=2u   l=2u      $ vpk side
+XMWb  tm     ht   sw     vdd  sg13_lv_pmos w=2u   l=2u      $ against ht
+XMWd  wa     wa   vss    vss  sg13_lv_nmos w=2u   l=2u      $ mirror load
+XMWm  tm     wa   vss    vss  sg13_lv_nmos w=2u   l=2u      $ tm high once the amplitude is up
+XMVc  sv     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
+XMVa  ls     inn  sv     vdd  sg13_lv_pmos w=1u   l=2u      $ vpk side
+XMVb  va     ht3  sv     vdd  sg13_lv_pmos w=1u   l=2u      $ against ht3, 2.7 uA into 8 kOhm
+XMVd  va     va   vss    vss  sg13_lv_nmos w=2u   l=2u      $ mirror load
+XMVm  ls     va   vss    vss  sg13_lv_nmos w=2u   l=2u      $ ls high while the amplitude is lost
+
+* Full-swing outputs, low while each condition holds
+XMWl  tmb    bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA pull-up
+XMWi  tmb    tm   vss    vss  sg13_lv_nmos w=2u   l=0.5u    $ tm reaches only about 0.9 V
+XMVl  lsb    bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA pull-up
+XMVi  lsb    ls   vss    vss  sg13_lv_nmos w=2u   l=0.5u    $ ls reaches only about 0.5 V
+* The comparators lose their bias while disabled, so lsb is held low then and
+* every enable starts with the window open.
+XMVz  lsb    enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ window open while disabled
+
+* Latch, wo high while the window is open
+XMLp1 wo     lsb  vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND of lsb and wc
+XMLp2 wo     wc   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND
+XMLn1 wo     lsb  wo1    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
+XMLn2 wo1    wc   vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
+XMLp3 wc     tmb  vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND of tmb and wo
+XMLp4 wc     wo   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND
+XMLn3 wc     tmb  wc1    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
+XMLn4 wc1    wo   vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
+
+* Window gate, pb low while en is high and the window open
 XMEp  enb    en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ minimum inverter
 XMEn  enb    en   vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum inverter
-XMWc  tm     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
-XCw   vdd    tm   vdd    vdd  sg13_lv_pmos w=15u  l=15u     $ MOS capacitor, about 2 pF
-XMWr  tm     enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ timer reset while disabled
-XMAp  tmb    tm   vdd    vdd  sg13_lv_pmos w=0.5u l=1u      $ long, the slow ramp crosses slowly
-XMAn  tmb    tm   vss    vss  sg13_lv_nmos w=0.5u l=1u      $ as XMAp
-* pb is low while the window is open.
-XMBp1 pb     en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND of en and tmb
-XMBp2 pb     tmb  vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND
+XMBp1 pb     en   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND of en and wo
+XMBp2 pb     wo   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u   $ NAND
 XMBn1 pb     en   bn     vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair, twice as wide
-XMBn2 bn     tmb  vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
+XMBn2 bn     wo   vss    vss  sg13_lv_nmos w=1u   l=0.13u   $ series pair
 
 * ------------------------------------------------------------------------------
 * Preset current
@@ -125,16 +157,26 @@ XMUs  nb     su   vdd    vdd  sg13_lv_pmos w=0.5u l=4u      $ start-up push into
 * ------------------------------------------------------------------------------
 * Preset level
 * ------------------------------------------------------------------------------
-* Nine unit copies give 18 uA at 27 C, 1.1 to 1.5 times the operating tail
-* half over the corners. They run only inside the window.
-XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u   $ supply switch, drops a few mV at 18 uA
+* Nine unit copies hold vctl at 1.1 to 1.5 times the operating tail half over
+* the corners, so the envelope grows fast inside the window, and vctl falls to
+* c as the window closes. The c level pc is six and a half units into a
+* replica with 6.9 kOhm instead of 8 kOhm. The shorter resistor takes most off
+* pc where the current is high, so pc lies near the operating point at tt,
+* about 10 mV under it at ss and 40 mV under it at ff.
+XMSw  vp     pb   vdd    vdd  sg13_lv_pmos w=8u   l=0.13u   $ supply switch, drops a few mV at 30 uA
 XMS1  p      pg   vp     vdd  sg13_lv_pmos w=16u  l=2u ng=8 $ eight units, 16 uA
 XMS2  p      pg   vp     vdd  sg13_lv_pmos w=2u   l=2u      $ one unit, 2 uA
 XMSr  p      p    ps     vss  sg13_lv_nmos w=2u   l=1u      $ tail replica
 XRSr  ps     vss  vss    rppd w=1u   l=30u                  $ 8 kOhm, as the tail
-* PMOS switches only: the preset is above 0.6 V, where they pass well, and an
-* off NMOS switch leaks nanoamperes into out at ff and 85 C.
-XMSc  c      pb   p      vdd  sg13_lv_pmos w=4u   l=0.5u    $ integrating capacitor to the preset
-XMSo  out    pb   p      vdd  sg13_lv_pmos w=1u   l=0.5u    $ output to the preset
+XMS3  pc     pg   vp     vdd  sg13_lv_pmos w=12u  l=2u ng=6 $ six units, 12 uA
+XMS4  pc     pg   vp     vdd  sg13_lv_pmos w=1u   l=2u      $ half unit
+XMSq  pc     pc   qs     vss  sg13_lv_nmos w=2u   l=1u      $ tail replica
+XRSq  qs     vss  vss    rppd w=1u   l=26u                  $ 6.9 kOhm
+* PMOS switches only, because an off NMOS switch leaks nanoamperes into out at
+* ff and 85 C. The c switch has its body on c: at -40 C a body at vdd left it
+* passing about 2 uA, and c short of pc when the window closed. Its junctions
+* are reverse-biased once pc falls with the window closed.
+XMSc  c      pb   pc     c    sg13_lv_pmos w=16u  l=0.13u   $ integrating capacitor to pc
+XMSo  out    pb   p      vdd  sg13_lv_pmos w=4u   l=0.5u    $ output to p
 
 .ends kq_ota

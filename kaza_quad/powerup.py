@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# powerup.py -- start-up after a supply ramp with en held high
+# ------------------------------------------------------------------------------
+
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+from kaza_quad.measure import (STARTUP_FRACTION, MeasurementError, WaveformError, amp_ua, check_sustained,
+                               envelope, frequency_hz, load_columns)
+from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
+
+POWERUP_DECK = ROOT / "benches" / "powerup.sp"
+
+USAGE = """usage: python3 -m kaza_quad.powerup                command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
+       python3 -m kaza_quad.powerup powerup.dat    figures of one waveform file (or of the powerup.dat in a folder)"""
+
+POWERUP_VECTORS = {"time": "t", "iout": "iout", "qout": "qout", "vsupply": "vdd"}
+RAMP_SETTLED    = 0.999
+
+FIGURES = ("powerup_ramp_us", "powerup_amp_ua", "powerup_startup_us")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def load_powerup(path):
+    """Columns of a powerup.dat, or of the powerup.dat in a folder."""
+    path = Path(path)
+    if path.is_dir():
+        path = path / "powerup.dat"
+    return load_columns(path, POWERUP_VECTORS)
+
+
+def ramp_end_s(t, vdd):
+    """First time the supply comes within 0.1 % of its final level."""
+    t = np.asarray(t, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    final = float(vdd[-1])
+    if final <= 0:
+        raise WaveformError("the supply never rises")
+    reached = np.flatnonzero(vdd >= RAMP_SETTLED * final)
+    return float(t[reached[0]])
+
+
+def measure_powerup(columns):
+    """Ramp end, settled amplitude and the time from the ramp end to 90 % of it."""
+    t, iout, qout = columns["t"], columns["iout"], columns["qout"]
+    check_sustained(t, iout, qout)
+
+    ramp_end = ramp_end_s(t, columns["vdd"])
+    f_hz = frequency_hz(t, iout)
+    settled = amp_ua(t, iout, f_hz=f_hz) * 1e-6
+    centres, amplitude = envelope(t, iout, f_hz, float(t[0]), float(t[-1]))
+    reached = np.flatnonzero((amplitude >= STARTUP_FRACTION * settled) & (centres >= ramp_end))
+    if not len(reached):
+        raise MeasurementError("iout never reaches 90 % of its settled amplitude after the supply ramp")
+
+    # An envelope already above 90 % at the end of the ramp counts as zero.
+    startup = max(0.0, float(centres[reached[0]]) - ramp_end)
+    return {"powerup_ramp_us": ramp_end * 1e6, "powerup_amp_ua": settled * 1e6, "powerup_startup_us": startup * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) > 1 or any(arg.startswith("-") for arg in args):
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    # figures, printed only when all of them are valid
+    try:
+        if args:
+            figures = measure_powerup(load_powerup(args[0]))
+        else:
+            folder = setting("SIGNOFF_DIR")
+            code, _ = run_at_code(POWERUP_DECK, folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
+            figures = {"code": code}
+            figures.update(measure_powerup(load_powerup(Path(folder) / POWERUP_DECK.stem)))
+    except WaveformError as error:
+        print(plain(f"powerup: {error}"), file=sys.stderr)
+        return 2
+    except (MeasurementError, DeckError) as error:
+        print(plain(f"powerup: {error}"), file=sys.stderr)
+        return 1
+    except Exception as error:
+        traceback.print_exc()
+        print(plain(f"powerup: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
