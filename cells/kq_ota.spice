@@ -61,9 +61,15 @@ XRt4  rt3    vss  vss    rppd w=1u   l=30u                  $ as XRt1
 
 * Clamps
 XMCl  vdd    glo  out    vss  sg13_lv_nmos w=0.5u l=40u     $ sources tens of nA once out falls to lo
-XMCh  out    out  hs     vss  sg13_lv_nmos w=0.5u l=80u     $ sinks once out is a diode drop above hi
-* hi falls to 0 V while disabled, and XMCh would then drain c through out.
-XMCs  hs     en   hi     vss  sg13_lv_nmos w=1u   l=0.13u   $ opens the upper clamp while disabled
+XMCh  out    out  hi     vss  sg13_lv_nmos w=0.5u l=80u     $ sinks once out is a diode drop above hi
+
+* c and out are emptied while disabled, so every enable starts as the first
+* one does. c left at its operating point was pulled 40 mV down to pc by the
+* short window at ff, and the envelope then took 50 us to settle. The sources
+* sit at ht, which is 0 V while disabled and 80 mV above vss once enabled, so
+* both devices are off with a negative VGS and do not leak.
+XMCz  c      enb  ht     vss  sg13_lv_nmos w=0.5u l=0.13u   $ empties c while disabled
+XMCy  out    enb  ht     vss  sg13_lv_nmos w=0.5u l=0.13u   $ and out
 
 * ------------------------------------------------------------------------------
 * Overshoot pull-down
@@ -87,10 +93,11 @@ XMKz  kq     enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ kq to vss while di
 * Preset window
 * ------------------------------------------------------------------------------
 * The window closes once vpk passes ht, about 0.2 vset, and opens again only
-* while vpk lies below ht3, about 0.05 vset. vpk is zero after every enable
-* and at power-up, so the window opens as soon as bias is up, whatever the
-* order of en and the supply. The detector reads a fast-growing envelope about
-* 1.5 us late, so the release level is low.
+* while vpk lies below ht1, about 0.15 vset. Without oscillation vpk stays
+* below ht1 (45 mV at ff, where the detector's standing currents leave an
+* offset), so the window opens as soon as bias is up, whatever the order of en
+* and the supply. The detector reads a fast-growing envelope about 1.5 us
+* late, so the release level is low.
 XMWc  sw     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
 XMWa  wa     inn  sw     vdd  sg13_lv_pmos w=2u   l=2u      $ vpk side
 XMWb  tm     ht   sw     vdd  sg13_lv_pmos w=2u   l=2u      $ against ht
@@ -98,7 +105,7 @@ XMWd  wa     wa   vss    vss  sg13_lv_nmos w=2u   l=2u      $ mirror load
 XMWm  tm     wa   vss    vss  sg13_lv_nmos w=2u   l=2u      $ tm high once the amplitude is up
 XMVc  sv     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
 XMVa  ls     inn  sv     vdd  sg13_lv_pmos w=1u   l=2u      $ vpk side
-XMVb  va     ht3  sv     vdd  sg13_lv_pmos w=1u   l=2u      $ against ht3, 2.7 uA into 8 kOhm
+XMVb  va     ht1  sv     vdd  sg13_lv_pmos w=1u   l=2u      $ against ht1, 2.7 uA into 24 kOhm
 XMVd  va     va   vss    vss  sg13_lv_nmos w=2u   l=2u      $ mirror load
 XMVm  ls     va   vss    vss  sg13_lv_nmos w=2u   l=2u      $ ls high while the amplitude is lost
 
