@@ -86,7 +86,9 @@ print preset_tail_ua
 meas tran idd     avg i(vdd) from=10u to=18u
 let idd_ua = -1e6*idd
 print idd_ua
-meas tran pulldown_ua max @n.xdut.xmkx.nsg13_lv_nmos[ids] from=20u to=26u
+meas tran pulldown_a max @n.xdut.xmkx.nsg13_lv_nmos[ids] from=20u to=26u
+let pulldown_na = 1e9*pulldown_a
+print pulldown_na
 meas tran v20 find v(vctl) at=20u
 meas tran v25 find v(vctl) at=25u
 let pulldown_drop_mv = 1000*(v20 - v25)
