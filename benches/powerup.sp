@@ -2,7 +2,6 @@ kaza-quad power-up with en held high
 * ------------------------------------------------------------------------------
 * powerup.sp -- supply ramp with en held high
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/kq_core.spice
 .include $ROOT/cells/kq_top.spice
 
 .param code  = 28
