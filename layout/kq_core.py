@@ -367,7 +367,10 @@ def merge_pads(xs):
 
 
 def ordered(nets):
-    return sorted(set(nets))
+    """Nets in track order. xo takes the first track and spine and x+ the last,
+    so that no output lies beside another. Next to each other, xo would couple
+    in phase into x+ and in antiphase into x-, which unbalances A against B."""
+    return sorted(set(nets), key=lambda net: ({"xo": 0, "xp": 2}.get(net, 1), net))
 
 
 def with_taps(kit, items, kind):
