@@ -681,6 +681,12 @@ def capacitor_array(canvas, kit, units, rows, top_y):
     for (c, r), (c2, r2) in zip(ring_order(columns, rows), ring_order(columns, rows)[1:]):
         strap(canvas, left, row_y, (c, r), (c2, r2))
 
+    # Spares join the ring through their neighbours. A shorted spare left on
+    # its own is a net of capacitors alone, which leaves ngspice's operating
+    # point singular.
+    for one, other in spare_links(ring, [place for place, net in units.items() if net is None]):
+        strap(canvas, left, row_y, one, other)
+
     # bottom plates to column tracks
     track_x, track_low = {}, {}
     for (c, r), net in sorted(units.items()):
@@ -697,6 +703,29 @@ def capacitor_array(canvas, kit, units, rows, top_y):
         track_x[(c, net)] = x
         track_low[(c, net)] = min(track_low.get((c, net), y), y)
     return left, row_y, track_x, track_low
+
+
+def spare_links(ring, spares):
+    """(parent, spare) pairs that tie every spare to the ring by the shortest chain, upright links first."""
+    depth = {cell: 0 for cell in ring}
+    frontier, left = list(ring), set(spares)
+    while frontier and left:
+        reached = [cell for cell in sorted(left)
+                   if any((cell[0] + dc, cell[1] + dr) in frontier for dc, dr in ((0, 1), (0, -1), (1, 0), (-1, 0)))]
+        for cell in reached:
+            depth[cell] = depth[frontier[0]] + 1
+        left -= set(reached)
+        frontier = reached
+    if left:
+        sys.exit(f"kq_core.py: spare cells {sorted(left)} touch neither the ring nor another spare")
+    links = []
+    for c, r in spares:
+        for dc, dr in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+            parent = (c + dc, r + dr)
+            if depth.get(parent) == depth[(c, r)] - 1:
+                links.append((parent, (c, r)))
+                break
+    return links
 
 
 def ring_order(columns, rows):
