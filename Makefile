@@ -41,12 +41,14 @@ agc: $(STAMP)
 
 # Every bench at every corner, then the README's results table. A missed row
 # still leaves its values, so the table shows misses too.
-results: $(STAMP)
+results: $(STAMP) layout
 	mkdir -p build/results
-	for bench in osc section_ac loops agc trim; do \
+	for bench in osc section_ac loops agc trim powerup; do \
 	  signoff sim $(CONFIG) $$bench; \
 	  cp build/signoff/kaza_quad.sim.$$bench/spec/values.csv build/results/$$bench.csv || exit 1; \
 	done
+	signoff sim signoff/kq_core.toml core_ac
+	cp build/signoff/kq_core.sim.core_ac/spec/values.csv build/results/core_ac.csv
 	$(PYTHON) -m kaza_quad.results README.md build/results/*.csv
 
 gmid: $(STAMP)

@@ -84,8 +84,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - R14
      - The envelope overshoots to about twice its settled value after each enable and settles within 1 % only 21 to 46 us after it.
      - medium
-     - See the design notes (entry 17) for the preset released on amplitude.
-     - osc prints overshoot_pct and settle_us (worse enable), held by the project rows startup_overshoot (25 %) and startup_settling (40 us); tests/test_measure.py (overshoot and settling cases in both enable orders).
+     - kq_ota's timer is replaced by a latch that holds the preset until the detected amplitude passes about a fifth of its set point, c is preset below vctl so that vctl falls at the release, the overshoot pull is proportional and acts on out, and c and out are emptied while disabled (design notes, entry 18).
+     - osc prints overshoot_pct and settle_us (worse enable), held by the project rows startup_overshoot (25 %) and startup_settling (40 us) at every corner; tests/test_measure.py (overshoot and settling cases in both enable orders). Still open at the ff, 85 C, 1.14 V crossing with bcs passives (signoff/pending).
    * - R15
      - The FVF input resistance is never measured, so a regression of the FVF loop gain would hide behind the trim.
      - medium
@@ -94,8 +94,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - R16
      - kq_ota is not the five-transistor OTA that the specification names, and the deviation is written nowhere.
      - low
-     - See the design notes (entry 18).
-     - agc at tt with a five-transistor core, recorded in the design notes; agc at every corner.
+     - One agc run at tt with a five-transistor core (62.4 degrees at 55 kHz with 36 pF, against 68.2 degrees at 39 kHz with 7.5 pF) kept the degenerated core, and the README's block table states the deviation (design notes, entry 19).
+     - agc at every corner (row agc_margin); the five-transistor run is recorded, not repeated.
    * - R17
      - iout and qout carry several microamperes of DC, unwelcome at an electrode.
      - low
@@ -109,8 +109,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - R19
      - With en already high at power-up, the preset window never opens and vctl climbs only on the clamp.
      - medium
-     - See the design notes (entry 17).
-     - powerup at every corner (vdd ramped from 0 in 10 us with en high), row powerup_startup at 40 us.
+     - The latch of R14 opens the preset window whenever the detected amplitude is low with bias up, so a supply ramp opens it whatever en does; no timer is left (design notes, entry 18).
+     - powerup at every corner (vdd ramped from 0 in 10 us with en high from a held logic supply), row powerup_startup at 40 us; tests/test_powerup.py.
 
 2 Review of the proposed allpass changes
 ========================================

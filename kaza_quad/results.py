@@ -26,9 +26,14 @@ ROWS = (
     ("amp_match",          "I-to-Q amplitude match",              "osc",        "max"),
     ("thd",                "THD, worse of I and Q",               "osc",        "max"),
     ("startup",            "start-up to 90 %, worse enable",      "osc",        "max"),
+    ("startup_overshoot",  "overshoot after enable, worse enable", "osc",       "max"),
+    ("startup_settling",   "settling to 1 %, worse enable",       "osc",        "max"),
+    ("powerup_startup",    "start-up after a supply ramp, en high", "powerup",  "max"),
     ("agc_stability",      "envelope ripple over 60 us",          "osc",        "max"),
     ("idd",                "supply current",                      "osc",        "max"),
     ("loop_stability",     "FVF and vref buffer phase margin",    "loops",      "min"),
+    ("fvf_input_resistance", "FVF input impedance at 1 MHz, 20 mismatch samples", "section_ac", "max"),
+    ("core_iq_phase",      "I-to-Q angle, core alone",            "core_ac",    "dev90"),
     ("agc_margin",         "amplitude-loop phase margin",         "agc",        "min"),
 )
 

@@ -37,7 +37,7 @@ The attempts that followed are listed below. Each was run with the osc bench (wh
 | 9 | as 8, integrating capacitor 5 pF | ripple below 0.3 % at every corner, but 58 degrees of margin at 40 kHz (tt) |
 | 10 | as 8, integrating capacitor 7.5 pF (zero near 27 kHz) | ripple 0.04 % (tt), 0.44 % (ss) and 0.34 % (ff); start-up 4.2, 2.5 and 17.2 us; margin 71, 100 and 93 degrees at 36, 27 and 16 kHz |
 
-The tail in attempt 2 is the closed-loop pole that sits next to the integrator's zero. The envelope is not a pure integrator, because the pair compresses the amplitude, so the loop is close to type 1 (the agc bench reads about -100 degrees at 12.5 kHz at tt) and that pole settles at about Rz C. Halving C moved the zero from 10 to 20 kHz and shortened the tail. Raising gm as well put the crossover among the envelope and detector poles near 100 to 200 kHz, where the phase falls fast. With gm back at 0.12 uS the remaining tail comes from the start-up overshoot. A strong pull-down drives the integrating capacitor below its operating point at ss, and a weak one leaves the overshoot standing for 15 us at ff, where the preset lies furthest above the operating point. Attempt 10 is the design. The preset is a fixed multiple of the reference current, while the tail that the loop needs rises with temperature, so the preset lies above the operating point at ss (overshoot to about 85 uA) and below it at ff (slow growth). The ripple figure moves by several tenths of a percent with small changes of the pull-down or the capacitor, so the agc_stability row has less margin than its figures suggest.
+The tail in attempt 2 is the closed-loop pole that sits next to the integrator's zero. The envelope is not a pure integrator, because the pair compresses the amplitude, so the loop is close to type 1 (the agc bench reads about -100 degrees at 12.5 kHz at tt) and that pole settles at about Rz C. Halving C moved the zero from 10 to 20 kHz and shortened the tail. Raising gm as well put the crossover among the envelope and detector poles near 100 to 200 kHz, where the phase falls fast. With gm back at 0.12 uS the remaining tail comes from the start-up overshoot. A strong pull-down drives the integrating capacitor below its operating point at ss, and a weak one leaves the overshoot standing for 15 us at ff, where the preset lies furthest above the operating point. Attempt 10 was the design until the preset of entry 18 replaced the timer and the pull-down on c. The preset is a fixed multiple of the reference current, while the tail that the loop needs rises with temperature, so the preset lies above the operating point at ss (overshoot to about 85 uA) and below it at ff (slow growth). The ripple figure moves by several tenths of a percent with small changes of the pull-down or the capacitor, so the agc_stability row has less margin than its figures suggest.
 
 ## 6 Whole-macro bench too slow at ss
 
@@ -102,7 +102,7 @@ Attempt 3 stands. The smaller fixed C also centres the trim: the typical process
 
 The start-up row times the envelope to 90 % of its settled value, but a user of the macro needs the envelope settled before demodulating. Read from the osc runs of the final design (envelope as half the peak-to-peak of iout in each 1 us window, against the mean of the last 10 us), the envelope comes within 1 % of its final value 21 to 23 us after enable at tt, 37 to 38 us at ss and 45 to 46 us at ff, and 62 us after the second enable at the ff, 85 C, 1.14 V crossing with bcs passives. At that crossing the envelope overshoots by 31 % (59.4 uA against 45.2 uA) and the tail decays with a time constant of about 8 us, since the amplitude loop's pull-down is held weak to keep the ripple rows met (note 5). The osc bench's sustained-oscillation check compares the last 10 us with a window 50 us earlier and rejects that run, so the crossing has no figure. The design before note 12 behaves the same way at that crossing (overshoot to 56.9 uA after the first enable, decay with about 13 us), and passed the check only narrowly, coming within 1 % 43 us after its second enable. The slow tail follows from the loop gain: the agc bench puts the crossover at that crossing at 15 kHz with 97 degrees of margin, below the integrator's zero near 27 kHz, so the closed loop has a real pole near the crossover (a time constant of about 10 us). Raising the gain there without lowering the typical margin (68 degrees at 39 kHz) needs a loop gain that varies less over the corners, which has not been tried yet.
 
-The settling times above are what kq_ctrl must wait for before it raises ready (design review R12); the crossing stands in signoff/pending until the loop settles there within the bench's window.
+The settling times above are what kq_ctrl must wait for before it raises ready (design review R12). Entry 18 gives the figures after the start-up was changed, and the crossing stands in signoff/pending until the loop settles there within the bench's window.
 
 ## 14 Where the harmonics arise in one section
 
@@ -215,3 +215,55 @@ layout/kq_core.py draws kq_core from the kit's PCells, one section drawn once an
 | fixed C centroid 0.67 column pitch off centre | the spare cells were the ones farthest from the centre | spares chosen in pairs about the middle row, centroid within 0.007 pitch |
 
 The series segments cost three more pairs of rppd heads (about 35 Ohm each), taken back in length (15.2 um each, 16.0 kOhm in all by the kit's model). The section_ac and loops benches copy the segmented R and the unit C for their lone passives.
+
+## 18 Start-up overshoot, settling and power-up with en high
+
+The amplitude loop used to preset vctl and c from nine beta-multiplier units for a fixed 3 us after enable and then left the overshoot to a 0.13 uA bang-bang pull-down on c. The envelope rose to 2.1 times its settled value at tt (105 uA), 1.5 times at ss and 1.6 times at ff, and came within 1 % 21 to 46 us after enable. The timer was reset only while en was low, and its MOS capacitor pulled tm up with vdd, so a supply ramp under a held en left the preset unused.
+
+The detector reads a fast-growing envelope about 1.5 us late (vpk at 0.73 vset while the envelope was 1.4 times its final value at tt), and at release vctl stood 45 to 80 mV above its operating point, so any release on vpk near 0.8 vset came too late. The preset now works as follows.
+
+- A latch holds the window open from enable until vpk passes ht (2.7 uA into 32 kOhm, about 0.2 vset), and opens it again only if vpk falls below ht1 (about 0.15 vset, above the 45 mV that vpk shows without oscillation at ff). While en is low the latch is forced open. vpk is zero at every enable and below ht1 at power-up, so the window opens once bias is up whatever the order of en and the supply, and no timer is left.
+- Inside the window vctl is held at p (nine units, as before) and c at pc (six and a half units into a 6.9 kOhm replica), so vctl falls from p to c within about 1 us of the release. pc lies near the operating vctl at tt and below it at ss and ff.
+- The overshoot pull is proportional and acts on out rather than on c: a 2:1 pair with a dead zone above vset + 5 %, at most 70 nA, so 10 nA lowers vctl by 8 mV at once while c moves 1.3 mV/us. Its mirror sources sit at ht, so the off device sees a negative VGS and does not leak at ff and 85 C (a source at vss left the ff amplitude 7.5 % low).
+- The c switch has its body on c. With the body at vdd it passed only about 2 uA at -40 C (0.55 V of VSG and 0.6 V of body bias), and c was well short of pc when the window closed.
+- c and out are emptied while disabled (NMOS with their sources at ht, so they sit at a negative VGS once enabled), so every enable starts as the first one does. c kept through a disable (it lost about 50 mV in 5 us through the upper clamp XMCh, whose reference hi falls to 0 V with bias off) was pulled down to pc by the short window at ff, and the second enable then settled only after 52 us with the ripple row missed (1.17 %).
+
+The attempts that led there were run on the osc deck outside signoff, cut to one 55 us enable, and then with `signoff sim signoff/kaza_quad.toml osc --corner CORNER` (schematic core). They are summarised below.
+
+| Attempt | Change | Result |
+|---|---|---|
+| A | timer replaced by a memoryless comparator (release near 0.83 vset), proportional pull on out | relaxation cycle at tt and ss (envelope 26 to 85 uA, period about 6 us) |
+| B | window latched, pull at most 70 nA, c preset to eight units | overshoot 75 % (tt), 47 % (ss), 36 % (ff), settling 35, 40, 35 us; the release at 0.83 vset came too late, and the ff amplitude settled 7.5 % low from a leaking pull device |
+| C to E | release lower, pull sources at ht, c preset to seven units | tt 33 to 64 %; at ss c reached only 0.49 V before the release, because the c switch passed about 2 uA at -40 C |
+| F, F2 | body of the c switch on c, c preset to 6.5 units | tt 37 %, ss 25 %, then with release at ht and re-arm at ht1 tt 15.7 %, ff 0.9 % |
+| G, J, K | capacitive early pull, or a push-up into c below vset | each raised the tt overshoot (29 to 41 %) and was dropped |
+| L to N | preset mixed from a copy of bias | neither mix tracked the operating point better; the tt overshoot rises by about 1.3 % per mV of pc above the operating point |
+| final | latch re-armed below ht1, c and out emptied while disabled | rows met at every corner (table below) |
+
+The final design reads as below (`signoff sim signoff/kaza_quad.toml osc --corner CORNER`, worse of the two enables). On the schematic core the ff settling met the 40 us row by 0.03 us, because pc lies 40 mV under the operating vctl at ff and the envelope approaches from below. With the extracted core the envelope approaches from below at tt too.
+
+| Corner | Core | overshoot_pct | settle_us | startup_us | env_ripple_pct | amp_i_ua |
+|---|---|---|---|---|---|---|
+| tt | schematic | 22.6 | 27.3 | 4.22 | 0.037 | 50.78 |
+| ss | schematic | 14.1 | 35.7 | 4.16 | 0.047 | 51.51 |
+| ff | schematic | 2.1 | 39.97 | 16.97 | 0.272 | 48.12 |
+| tt | extracted | 0.0 | 22.1 | 8.19 | 0.009 | 50.63 |
+| ss | extracted | 0.03 | 34.8 | 14.07 | 0.165 | 51.43 |
+| ff | extracted | 1.4 | 32.2 | 15.80 | 0.063 | 47.52 |
+
+Before the change the same bench read 113 % and 22.9 us at tt and 61 % and 46.0 us at ff. The amplitude-loop margin on the schematic core stayed within 3 degrees of its earlier values (agc: 68.2 degrees at 38.8 kHz at tt, 91.6 at ss, 93.6 at ff), because every added path is off in steady state.
+
+benches/powerup.sp ramps vdd from 0 to the corner's supply in 10 us. en and the code come from sg13g2_buf_1 cells on a logic supply held at the corner's supply from the start, as a switched analog supply under a held register gives, so en is high before the macro has any supply. The reference current and the load return follow the ramping supply. kaza_quad/powerup.py runs the deck at the corner's trim code, applies the sustained-oscillation check and prints powerup_startup_us, the time from the end of the ramp to 90 % of the amplitude of the last 10 us. A first version of the latch re-armed below 0.05 vset and failed at ff, where vpk rests at 45 mV without oscillation (the detector's standing currents), so the window never opened. On the schematic core it reads 5.25 us (tt), 11.79 us (ss) and 14.10 us (ff), and 13.70 us at ff on the extracted core.
+
+At the ff, 85 C, 1.14 V crossing with bcs passives the osc bench still gives no figure. The operating tail there exceeds nine preset units, so pc lies far under the operating vctl, the envelope sags to 5 uA after each enable, grows again from 30 us, overshoots by 23 % and comes within 1 % only 78 us after the second enable (schematic core, osc command pointed at a header with the crossing's sections). With wcs passives that crossing reads code 4, 50.4 uA, THD -30.6 dBc, overshoot 3.0 % and settling 17.7 us.
+
+## 19 Five-transistor OTA trial
+
+kq_ota's core (degenerated split-tail PMOS pair, 1:40 cascoded output copies and a flip mirror) was replaced once by a five-transistor OTA: PMOS pair at 4/2 um on a 40 nA tail (0.5/64 um from bias), NMOS mirror load at 2/8 um, output straight into the integrator. Its gm came to about 0.58 uS, so the integrator was scaled by 0.12/0.58 to keep the zero and the crossover (Rz 165 kOhm, Ci 36 pF, Cr 2.4 pF). It was run at tt only, with the agc deck outside signoff at code 26 on the schematic core.
+
+| Core | Crossover | Margin | Integrating C |
+|---|---|---|---|
+| five-transistor, 40 nA tail | 55.3 kHz | 62.4 degrees | 36 pF and 2.4 pF |
+| degenerated pair, 1:40 copies | 38.8 kHz | 68.2 degrees | 7.5 pF and 0.5 pF |
+
+The five-transistor core holds the 60 degree row at tt by 2.4 degrees. Its gm is the tail current over 2 n kT/q, so it follows temperature and the bias current, while the degenerated core's gm is set by a 250 kOhm rppd, and at ss its crossover would rise further towards the detector poles. It also needs about five times the capacitor area and a 40 nA tail. The degenerated core is kept, and the README's block table states the deviation. The other corners of the five-transistor core were not run.
