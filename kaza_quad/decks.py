@@ -7,7 +7,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import traceback
 from pathlib import Path
+
+from kaza_quad.measure import MeasurementError, WaveformError
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -131,3 +135,36 @@ def setting(name):
     if not value:
         raise DeckError(f"{name} is not set")
     return value
+
+
+def bench_main(name, usage, from_file, from_bench, argv=None):
+    """Entry point of a command bench that can also read one waveform file.
+
+    from_file(path) and from_bench(folder, header, netlist) return the
+    figures, which are printed only when all of them are valid. A bad
+    waveform file gives exit code 2, a failed measurement or run 1, and an
+    unexpected crash 2.
+    """
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) > 1 or any(arg.startswith("-") for arg in args):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if args:
+            figures = from_file(args[0])
+        else:
+            figures = from_bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
+    except WaveformError as error:
+        print(plain(f"{name}: {error}"), file=sys.stderr)
+        return 2
+    except (MeasurementError, DeckError) as error:
+        print(plain(f"{name}: {error}"), file=sys.stderr)
+        return 1
+    except Exception as error:
+        traceback.print_exc()
+        print(plain(f"{name}: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
+        return 2
+
+    for figure, value in figures.items():
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6g}")
+    return 0

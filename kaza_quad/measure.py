@@ -393,19 +393,28 @@ def iq_phase_deg(t, iout, qout, t_stop=None, span=SETTLED_SPAN_S, f_hz=None):
     return 180.0 if angle <= -180.0 else angle
 
 
-def startup_times_us(t, iout, en):
-    """Start-up time of each enable, to 90 % of that enable's settled amplitude."""
+def enable_envelopes(t, iout, en):
+    """(edge, settled amplitude, envelope centres, envelope) of each enable,
+    the settled amplitude taken over the last 10 us before its end."""
     t = np.asarray(t, dtype=float)
     iout = np.asarray(iout, dtype=float)
-    times = []
+    found = []
     for edge, end in enable_windows(t, en):
         f_hz = frequency_hz(t, iout, end)
         settled = amp_ua(t, iout, end, f_hz=f_hz) * 1e-6
-        ends, amplitude = envelope(t, iout, f_hz, edge, end)
+        centres, amplitude = envelope(t, iout, f_hz, edge, end)
+        found.append((edge, settled, centres, amplitude))
+    return found
+
+
+def startup_times_us(t, iout, en):
+    """Start-up time of each enable, to 90 % of that enable's settled amplitude."""
+    times = []
+    for edge, settled, centres, amplitude in enable_envelopes(t, iout, en):
         reached = np.flatnonzero(amplitude >= STARTUP_FRACTION * settled)
         if not len(reached):
             raise MeasurementError(f"iout never reaches 90 % of its settled amplitude after the enable at {edge * 1e6:.3f} us")
-        times.append((ends[reached[0]] - edge) * 1e6)
+        times.append((centres[reached[0]] - edge) * 1e6)
     return times
 
 
@@ -424,13 +433,8 @@ def settling(t, iout, en):
     of that enable, less one. The settling time is the last time, after the
     edge, that the envelope lies more than 1 % from that amplitude.
     """
-    t = np.asarray(t, dtype=float)
-    iout = np.asarray(iout, dtype=float)
     found = []
-    for edge, end in enable_windows(t, en):
-        f_hz = frequency_hz(t, iout, end)
-        settled = amp_ua(t, iout, end, f_hz=f_hz) * 1e-6
-        centres, amplitude = envelope(t, iout, f_hz, edge, end)
+    for edge, settled, centres, amplitude in enable_envelopes(t, iout, en):
         outside = np.flatnonzero(np.abs(amplitude - settled) > SETTLE_BAND * settled)
         last = centres[outside[-1]] if len(outside) else edge
         found.append((100 * (np.max(amplitude) / settled - 1), (last - edge) * 1e6))

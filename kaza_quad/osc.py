@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import sys
-import traceback
 from pathlib import Path
 
-from kaza_quad.measure import MeasurementError, WaveformError, load_osc, measure_osc
-from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
+from kaza_quad.decks import ROOT, bench_main, run_at_code
+from kaza_quad.measure import load_osc, measure_osc
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 
@@ -35,31 +34,7 @@ def run_bench(folder, header, netlist):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) > 1 or any(arg.startswith("-") for arg in args):
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    # figures, printed only when all of them are valid
-    try:
-        if args:
-            figures = measure_osc(load_osc(Path(args[0])))
-        else:
-            figures = run_bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-    except WaveformError as error:
-        print(plain(f"osc: {error}"), file=sys.stderr)
-        return 2
-    except (MeasurementError, DeckError) as error:
-        print(plain(f"osc: {error}"), file=sys.stderr)
-        return 1
-    except Exception as error:
-        traceback.print_exc()
-        print(plain(f"osc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return bench_main("osc", USAGE, lambda path: measure_osc(load_osc(Path(path))), run_bench, argv)
 
 
 if __name__ == "__main__":

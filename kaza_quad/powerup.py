@@ -3,14 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import sys
-import traceback
 from pathlib import Path
 
 import numpy as np
 
 from kaza_quad.measure import (STARTUP_FRACTION, MeasurementError, WaveformError, amp_ua, check_sustained,
                                envelope, frequency_hz, load_columns)
-from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
+from kaza_quad.decks import ROOT, bench_main, run_at_code
 
 POWERUP_DECK = ROOT / "benches" / "powerup.sp"
 
@@ -68,35 +67,16 @@ def measure_powerup(columns):
 # Entry point
 # ------------------------------------------------------------------------------
 
+def run_bench(folder, header, netlist):
+    """Supply ramp with en high, at the code that the corner's production trim gives."""
+    code, _ = run_at_code(POWERUP_DECK, folder, header, netlist)
+    figures = {"code": code}
+    figures.update(measure_powerup(load_powerup(Path(folder) / POWERUP_DECK.stem)))
+    return figures
+
+
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) > 1 or any(arg.startswith("-") for arg in args):
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    # figures, printed only when all of them are valid
-    try:
-        if args:
-            figures = measure_powerup(load_powerup(args[0]))
-        else:
-            folder = setting("SIGNOFF_DIR")
-            code, _ = run_at_code(POWERUP_DECK, folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-            figures = {"code": code}
-            figures.update(measure_powerup(load_powerup(Path(folder) / POWERUP_DECK.stem)))
-    except WaveformError as error:
-        print(plain(f"powerup: {error}"), file=sys.stderr)
-        return 2
-    except (MeasurementError, DeckError) as error:
-        print(plain(f"powerup: {error}"), file=sys.stderr)
-        return 1
-    except Exception as error:
-        traceback.print_exc()
-        print(plain(f"powerup: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return bench_main("powerup", USAGE, lambda path: measure_powerup(load_powerup(path)), run_bench, argv)
 
 
 if __name__ == "__main__":
