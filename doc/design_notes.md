@@ -202,7 +202,7 @@ No size of the plain FVF reaches 100 Ohm at 30 uA, because gm2 times gm1 ro1 wou
 
 ## 17 Drawing the core
 
-layout/kq_core.py draws kq_core from the kit's PCells, one section drawn once and placed as drawn for A and mirrored about the centre line for B. The R of both sections are four series segments each (XR1 to XR4), placed in one row in the order A B B A B A A B with a shorted dummy at each end. The fixed C and both trim banks share one array of 7.3 um unit capacitors, 16 active columns in the order ABBAABBA BAABBAAB, in a ring of shorted dummies. Weights 4 to 32 take whole orbits of four cells about the centre, weights 1 and 2 the cells nearest it. In each section the pair, the pair loads with their output copies, the NMOS diodes with their copies and the FVF mirrors M2 and M3 are split into single fingers, interleaved and mirrored about the group's centre. Failures met on the way are listed below, each checked with `signoff extract` and `signoff run signoff/kq_core.toml --only drc,lvs`.
+layout/kq_core.py draws kq_core from the kit's PCells, one section drawn once and placed as drawn for A and mirrored about the centre line for B. The R of both sections are four series segments each (XR1 to XR4), placed in one row in the order A B B A B A A B with a shorted dummy at each end. The fixed C and both trim banks share one array of 7.3 um unit capacitors, 16 active columns in the order ABBAABBA BAABBAAB, in a ring of shorted dummies. Weights 4 to 32 take whole orbits of four cells about the centre, weights 1 and 2 the cells nearest it. In each section the pair, the pair loads with their output copies, the NMOS diodes with their copies and the FVF mirrors M2 and M3 are split into single fingers, interleaved and mirrored about the group's centre. How signoff lists a drawn block that holds both sections was settled on a small first piece with `signoff extract` on a scratch configuration. kq_core is one [[cell]] whose schematic is the list of cells/kq_core.spice, cells/kq_allpass.spice and cells/kq_trim_bank.spice, with its layout key and parasitics "c". It is listed so in signoff/kq_core.toml and in signoff/kaza_quad.toml, where kq_allpass and kq_trim_bank stay listed for the benches that use them alone (section_hd and the replica loads of section_ac and core_ac). The decks no longer include cells/kq_core.spice, so every bench takes the extracted core that signoff supplies (its netlist is headed "kq_core, extracted by Magic"). Failures met on the way are listed below, each checked with `signoff extract` and `signoff run signoff/kq_core.toml --only drc,lvs`.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -213,6 +213,7 @@ layout/kq_core.py draws kq_core from the kit's PCells, one section drawn once an
 | trim still about eight codes low on the extracted core | the remaining layout capacitance at in | fixed C from 83 to 75 units (6.64 to 6.0 pF); the drawn core trims at code 25 (tt), 10 (ss) and 48 (ff) in core_ac, and the schematic alone about eight codes higher |
 | sections 217 um wide | the 66 fingers of the pair loads and copies on one row | that group and the NMOS copies folded on two rows each; core area from 2.26e5 to 1.77e5 um2 |
 | fixed C centroid 0.67 column pitch off centre | the spare cells were the ones farthest from the centre | spares chosen in pairs about the middle row, centroid within 0.007 pitch |
+| every operating point of the extracted core fell back to gmin stepping or a transient, and a section_ac run at tt took about 4 minutes | each shorted spare unit was a net of capacitors alone, which leaves the matrix singular | spares strapped to the dummy ring through their neighbours; the same run takes 1.6 minutes |
 
 The series segments cost three more pairs of rppd heads (about 35 Ohm each), taken back in length (15.2 um each, 16.0 kOhm in all by the kit's model). The section_ac and loops benches copy the segmented R and the unit C for their lone passives.
 
