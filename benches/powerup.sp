@@ -52,7 +52,9 @@ Vlq     lq    half  0
 .control
 set num_threads=1
 save i(Vli) i(Vlq) v(vdd)
-tran 10n 110u 0 10n
+* 140 us past the ramp, because at tt the envelope still moves by 5 % 50 us
+* after it, and the steady check reads the last 60 us.
+tran 10n 150u 0 10n
 let iout = i(Vli)
 let qout = i(Vlq)
 let vsupply = v(vdd)

@@ -268,3 +268,9 @@ kq_ota's core (degenerated split-tail PMOS pair, 1:40 cascoded output copies and
 | degenerated pair, 1:40 copies | 38.8 kHz | 68.2 degrees | 7.5 pF and 0.5 pF |
 
 The five-transistor core holds the 60 degree row at tt by 2.4 degrees. Its gm is the tail current over 2 n kT/q, so it follows temperature and the bias current, while the degenerated core's gm is set by a 250 kOhm rppd, and at ss its crossover would rise further towards the detector poles. It also needs about five times the capacitor area and a 40 nA tail. The degenerated core is kept, and the README's block table states the deviation. The other corners of the five-transistor core were not run.
+
+## 20 Amplitude match under mismatch on the extracted core
+
+The first whole sign-off run on the extracted core read an I-to-Q amplitude match under mismatch of up to 2.42 % at tt, 3.38 % at ss and 2.64 % at ff (section_ac, 20 fixed-seed samples each), against the specification's 3 % and the schematic core's 1.68, 2.40 and 2.04 % (entry 12). One value of 60 lies outside, and sample 4 is the worst or near it at every corner (2.42, 3.38 and 2.50 %), so one draw of the device mismatch decides the row. The drawn core splits the pair loads, their output copies and the NMOS diodes into single fingers, each an instance of its own with its own draw. The total area per device is unchanged, so the sigma of each copy ratio is the same, but the draws are new, and the schematic figures had about 20 % of margin only. Entry 12 put the cause in the VT mismatch of those copies, and its attempts showed that four times their area costs about 9 % of f0 and 2.4 dB of THD at tt. The row stands in signoff/pending. Larger copies with the fixed C lowered to keep the trim centred, or a lower gm/ID in the copies, are the next attempts.
+
+The same run found the powerup bench at tt without a figure. After the ramp the envelope starts late, overshoots by about 22 % near 45 us and still moved by 5 % between 50 and 100 us, so the steady check failed although the start-up itself took about 25 us. The record now runs 140 us past the ramp.
