@@ -49,7 +49,7 @@ results: $(STAMP) layout
 	done
 	signoff sim signoff/kq_core.toml core_ac
 	cp build/signoff/kq_core.sim.core_ac/spec/values.csv build/results/core_ac.csv
-	$(PYTHON) -m kaza_quad.results README.md build/results/*.csv
+	$(PYTHON) -m kaza_quad.results --core-extracted README.md build/results/*.csv
 
 gmid: $(STAMP)
 	$(PYTHON) -m kaza_quad.gmid

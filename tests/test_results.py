@@ -48,3 +48,15 @@ def test_readme_without_block_fails(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# x\n")
     assert results.main([str(readme), str(CASES / "values_osc.csv")]) != 0
+
+
+def test_core_extracted_labels(tmp_path):
+    readme = _readme(tmp_path)
+    assert results.main(["--core-extracted", str(readme), str(CASES / "values_osc.csv")]) == 0
+    line = next(line for line in readme.read_text().splitlines() if line.startswith("| agc_margin "))
+    assert "65.4 (extracted core, other blocks schematic)" in line
+    assert line.startswith("| agc_margin | amplitude-loop phase margin |")
+    found = {("core_iq_phase", "tt"): [(90.6, "deg", "layout")],
+             ("loop_stability", "tt"): [(66.0, "deg", "schematic")]}
+    text = results.table(found, core_extracted=True)
+    assert "90.6 (extracted)" in text and "66 (schematic)" in text
