@@ -72,7 +72,7 @@ The table below gives the worst figure of each row at each corner, from the run 
 | agc_stability | envelope ripple over 60 us | 0.0142 (extracted core, other blocks schematic) | 0.08867 (extracted core, other blocks schematic) | 0.1215 (extracted core, other blocks schematic) | % | osc |
 | idd | supply current | 0.7346 (extracted core, other blocks schematic) | not run | not run | mA | osc |
 | loop_stability | FVF and vref buffer phase margin | 65.93 (schematic) | 63.29 (schematic) | 70.26 (schematic) | deg | loops |
-| fvf_input_resistance | FVF input impedance at 1 MHz, 20 mismatch samples | 243.5 (extracted core, other blocks schematic) | not run | not run | Ohm | section_ac |
+| fvf_input_resistance | FVF input impedance at 1 MHz, 20 mismatch samples | 243.5 (extracted core, other blocks schematic) | 174.4 (extracted core, other blocks schematic) | 346.9 (extracted core, other blocks schematic) | Ohm | section_ac |
 | core_iq_phase | I-to-Q angle, core alone | 90.64 (extracted) | 90.72 (extracted) | 90.83 (extracted) | deg | core_ac |
 | agc_margin | amplitude-loop phase margin | 64.3 (extracted core, other blocks schematic) | 67.84 (extracted core, other blocks schematic) | 86 (extracted core, other blocks schematic) | deg | agc |
 <!-- end of results -->
