@@ -4,15 +4,14 @@
 
 import math
 import sys
-import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kaza_quad.measure import (AMP_TARGET_A, MeasurementError, NoOscillation, WaveformError,
+from kaza_quad.measure import (AMP_TARGET_A, MeasurementError, NoOscillation,
                                amp_ua, load_columns, resample)
-from kaza_quad.decks import ROOT, DeckError, plain, run_at_code, setting
+from kaza_quad.decks import ROOT, bench_main, plain, run_at_code
 
 AGC_DECK = ROOT / "benches" / "agc.sp"
 
@@ -163,45 +162,24 @@ def tone_table(loop):
 # Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) > 1 or any(arg.startswith("-") for arg in args):
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    # waveform file, from the bench at the corner's trim code unless one is given
-    code = None
-    try:
-        if args:
-            path = Path(args[0])
-        else:
-            code, _ = run_at_code(AGC_DECK, setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-            path = Path(setting("SIGNOFF_DIR")) / AGC_DECK.stem / "agc.dat"
-    except DeckError as error:
-        print(plain(f"agc: {error}"), file=sys.stderr)
-        return 1
-
-    # figures, printed only when both are valid
-    try:
-        figures, loop = measure_agc(load_agc(path))
-    except WaveformError as error:
-        print(plain(f"agc: {error}"), file=sys.stderr)
-        return 2
-    except MeasurementError as error:
-        print(plain(f"agc: {error}"), file=sys.stderr)
-        return 1
-    except Exception as error:
-        traceback.print_exc()
-        print(plain(f"agc: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
-        return 2
-
+def figures_of(path, code=None):
+    """Figures of one agc.dat (or the agc.dat in a folder), with the tone table printed first."""
+    figures, loop = measure_agc(load_agc(path))
     for line in tone_table(loop):
         print(plain(line))
-    if code is not None:
-        print(f"code = {code}")
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    printed = {} if code is None else {"code": code}
+    printed.update((name, figures[name]) for name in FIGURES)
+    return printed
+
+
+def run_bench(folder, header, netlist):
+    """The whole macro with the probe, at the code that the corner's production trim gives."""
+    code, _ = run_at_code(AGC_DECK, folder, header, netlist)
+    return figures_of(Path(folder) / AGC_DECK.stem / "agc.dat", code)
+
+
+def main(argv=None):
+    return bench_main("agc", USAGE, figures_of, run_bench, argv)
 
 
 if __name__ == "__main__":

@@ -19,8 +19,6 @@ USAGE = """usage: python3 -m kaza_quad.powerup                command bench, wit
 POWERUP_VECTORS = {"time": "t", "iout": "iout", "qout": "qout", "vsupply": "vdd"}
 RAMP_SETTLED    = 0.999
 
-FIGURES = ("powerup_ramp_us", "powerup_amp_ua", "powerup_startup_us")
-
 
 # ------------------------------------------------------------------------------
 # Figures
