@@ -7,7 +7,7 @@ CONFIG  := signoff/kaza_quad.toml
 PYTHON  ?= python3
 STAMP   := build/.python-deps
 
-.PHONY: all sim trim section loops agc results layout model datasheet gmid test signoff check clean
+.PHONY: all sim trim section loops agc logic flow results layout model datasheet gmid test signoff check clean
 
 all: check
 
@@ -38,6 +38,16 @@ loops: $(STAMP)
 
 agc: $(STAMP)
 	signoff sim $(CONFIG) agc --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+logic: $(STAMP)
+	signoff sim $(CONFIG) logic
+
+flow: $(STAMP)
+	signoff sim $(CONFIG) flow
 
 # Every bench at every corner, then the README's results table. A missed row
 # still leaves its values, so the table shows misses too.

@@ -21,7 +21,8 @@ STARTUP_FRACTION   = 0.9
 SETTLE_BAND        = 0.01
 HARMONIC_COUNT     = 9
 POINTS_PER_CYCLE   = 128
-OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd", "en": "en", "ven": "en"}
+OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd", "en": "en", "ven": "en",
+                      "ready": "ready", "vready": "ready"}
 MIN_ROWS           = 300
 HYSTERESIS_RATIO   = 0.25
 GATE_HYSTERESIS_A  = 0.05 * AMP_TARGET_A
@@ -67,17 +68,19 @@ class Waveforms:
     qout: np.ndarray
     idd: np.ndarray
     en: np.ndarray
+    ready: np.ndarray = None
 
 
 # ------------------------------------------------------------------------------
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def load_columns(path, vectors, min_rows=MIN_ROWS):
+def load_columns(path, vectors, min_rows=MIN_ROWS, optional=()):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
     vectors maps each header name to the key it is returned under. Columns
-    are taken by name, so a reordered wrdata list still reads right.
+    are taken by name, so a reordered wrdata list still reads right. Keys in
+    optional may be missing from the file.
     """
     path = Path(path)
     try:
@@ -92,11 +95,12 @@ def load_columns(path, vectors, min_rows=MIN_ROWS):
         raise WaveformError(f"{path}: empty file")
 
     # header
-    count = len(set(vectors.values()))
     number, names = lines[0]
     keys = [vectors.get(name.lower()) for name in names]
-    if len(names) != count or keys[0] != "t" or None in keys or len(set(keys)) != count:
-        raise WaveformError(f"{path} line {number}: expected a header of {count} names from {' '.join(vectors)}, time first, found {' '.join(names)!r}")
+    required = set(vectors.values()) - set(optional)
+    count = len(names)
+    if keys[0] != "t" or None in keys or len(set(keys)) != count or not required <= set(keys):
+        raise WaveformError(f"{path} line {number}: expected a header of {len(required)} names from {' '.join(vectors)}, time first, found {' '.join(names)!r}")
 
     # rows
     rows = []
@@ -128,8 +132,9 @@ def load_osc(path):
     path = Path(path)
     if path.is_dir():
         path = path / "osc.dat"
-    columns = load_columns(path, OSC_VECTORS)
-    return Waveforms(path, columns["names"], columns["t"], columns["iout"], columns["qout"], columns["idd"], columns["en"])
+    columns = load_columns(path, OSC_VECTORS, optional=("ready",))
+    return Waveforms(path, columns["names"], columns["t"], columns["iout"], columns["qout"], columns["idd"], columns["en"],
+                     columns.get("ready"))
 
 
 # ------------------------------------------------------------------------------
@@ -544,6 +549,50 @@ def measure_osc(waves):
     figures["env_ripple_pct"] = env_ripple_pct(t, iout, qout, f_hz=f_hz)
     figures["idd_ma"] = idd_ma(t, waves.idd)
     return {name: figures[name] for name in FIGURES}
+
+
+# ------------------------------------------------------------------------------
+# Ready flag
+# ------------------------------------------------------------------------------
+
+def ready_margin(t, iout, en, ready):
+    """(margin us, delay us) of ready after the second enable.
+
+    The delay runs from the enable edge to the rising crossing of ready, and
+    the margin is that delay less the settling time to 1 % of the same
+    enable. ready must stay low from the disable to the second enable,
+    allowing one reference clock period for the disabling write.
+    """
+    t = np.asarray(t, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    (_, disable), (second, _) = _check_timeline(t, en)
+    level = 0.5 * float(np.max(en))
+
+    # low while disabled
+    disabled = (t >= disable + 1 / REFERENCE_CLOCK_HZ) & (t <= second)
+    if np.any(ready[disabled] > level):
+        first = float(t[disabled][np.argmax(ready[disabled] > level)])
+        raise MeasurementError(f"ready is high at {first * 1e6:.3f} us while disabled")
+
+    # first rise after the second enable
+    above = ready > level
+    rising = np.flatnonzero(~above[:-1] & above[1:] & (t[1:] > second))
+    if not len(rising):
+        raise MeasurementError(f"ready never rises after the enable at {second * 1e6:.3f} us")
+    j = rising[0]
+    rise = t[j] + (level - ready[j]) * (t[j + 1] - t[j]) / (ready[j + 1] - ready[j])
+
+    settle_us = settling(t, iout, en)[1][1]
+    delay_us = (rise - second) * 1e6
+    return delay_us - settle_us, delay_us
+
+
+def measure_ready(waves):
+    """ready_margin_us and ready_delay_us of a record that holds ready."""
+    if waves.ready is None:
+        raise WaveformError(f"{waves.path}: no ready column")
+    margin, delay = ready_margin(waves.t, waves.iout, waves.en, waves.ready)
+    return {"ready_margin_us": margin, "ready_delay_us": delay}
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_measure.py -- oscillator measurements on known waveforms
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 import tomllib
@@ -9,10 +10,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, EDGE_S, VDD, read_case, synthesize, write_dat
 from kaza_quad import measure, osc
 from kaza_quad.measure import (MeasurementError, NoOscillation, WaveformError,
-                               count_frequency, env_ripple_pct, load_osc, measure_osc)
+                               count_frequency, env_ripple_pct, load_osc, measure_osc, measure_ready)
 
 FIGURE_LINE = re.compile(r"^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+")
 
@@ -214,3 +215,73 @@ def test_count_frequency_needs_cycles():
         count_frequency(t[short], x[short])
     with pytest.raises(MeasurementError):
         count_frequency(t, np.full_like(t, 1e-6))
+
+
+# ------------------------------------------------------------------------------
+# Ready flag
+# ------------------------------------------------------------------------------
+
+def with_ready(name):
+    """Waveforms of a case with its ready column, 1 ns edges."""
+    case = read_case(name)
+    waves = synthesize(case)
+    edges = sorted([(x * 1e-6, 1) for x in case["ready"]["rise_us"]] + [(x * 1e-6, 0) for x in case["ready"]["fall_us"]])
+    times = [0.0]
+    levels = [0.0]
+    for time, level in edges:
+        times += [time, time + EDGE_S]
+        levels += [levels[-1], VDD * level]
+    times.append(waves.t[-1] + 1)
+    levels.append(levels[-1])
+    return dataclasses.replace(waves, ready=np.interp(waves.t, times, levels)), case
+
+
+def write_with_ready(waves, path):
+    write_dat(waves, path)
+    lines = path.read_text().splitlines()
+    lines[0] += f"{'vready':<16s}"
+    lines[1:] = [f"{line}{value: .8e} " for line, value in zip(lines[1:], waves.ready)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_ready_margin(osc_case):
+    waves, case = with_ready("osc_ready.toml")
+    figures = measure_ready(waves)
+    for name, value in case["ready_expect"].items():
+        assert figures[name] == pytest.approx(value, abs=case["ready_tolerance"][name]), name
+    settle_second = measure.settling(waves.t, waves.iout, waves.en)[1][1]
+    assert figures["ready_margin_us"] == pytest.approx(figures["ready_delay_us"] - settle_second)
+
+
+def test_ready_margin_through_main(tmp_path, capsys):
+    waves, case = with_ready("osc_ready.toml")
+    path = write_with_ready(waves, tmp_path / "osc.dat")
+    assert load_osc(path).ready is not None
+    assert osc.main([str(path)]) == 0
+    lines = _printed(capsys.readouterr().out)
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in lines}
+    assert list(figures) == list(measure.FIGURES) + ["ready_margin_us", "ready_delay_us"]
+    assert figures["ready_margin_us"] == pytest.approx(case["ready_expect"]["ready_margin_us"], abs=0.2)
+
+
+def test_missing_ready_column_fails(osc_case):
+    waves, _ = osc_case("osc_known_pair.toml")
+    with pytest.raises(WaveformError, match="no ready column"):
+        measure_ready(waves)
+    with pytest.raises(WaveformError, match="no ready column"):
+        osc.osc_figures(waves, need_ready=True)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("osc_ready_never.toml",          "never rises"),
+    ("osc_ready_while_disabled.toml", "while disabled"),
+])
+def test_bad_ready_has_no_figure(capsys, name, says):
+    waves, _ = with_ready(name)
+    with pytest.raises(MeasurementError, match=says):
+        measure_ready(waves)
+    figures = osc.osc_figures(waves, need_ready=True)
+    assert list(figures) == list(measure.FIGURES)
+    assert says in capsys.readouterr().err
+
