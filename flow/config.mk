@@ -31,7 +31,7 @@ export TNS_END_PERCENT  = 100
 export MAKE_TRACKS   = $(KAZA_QUAD_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(KAZA_QUAD_ROOT)/flow/fastroute.tcl
 
-# Decap cells are left out of the fill, as they break the final checks.
+# Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------
