@@ -65,11 +65,23 @@ layout:
 	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Reads the last sign-off run. RUN names another build folder, for example
+# make datasheet RUN=build/ci-signoff-sample DATASHEET_DIR=/tmp/datasheet
+
+RUN           ?= build/signoff
+DATASHEET_DIR ?= doc
+
+datasheet: $(STAMP)
+	$(PYTHON) -m kaza_quad.datasheet --build $(RUN) --out $(DATASHEET_DIR)
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each stops with an error, so nothing reads a missing result as a pass.
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
