@@ -198,14 +198,22 @@ def read_model_params(path):
     params = read_json(path, "fitted model parameters")
     if not isinstance(params, dict) or not params:
         raise DatasheetError(f"{path}: expected a mapping of conditions to fitted parameters")
-    conditions = {key: value for key, value in params.items() if isinstance(value, dict)}
+    conditions = {key: flatten(value) for key, value in params.items() if isinstance(value, dict)}
     others = {key: value for key, value in params.items() if not isinstance(value, dict)}
     if not conditions:
         raise DatasheetError(f"{path}: no condition holds fitted parameters")
-    for key, value in others.items():
-        if isinstance(value, list):
-            raise DatasheetError(f"{path}: entry {key} is a list, a condition or a single value expected")
     return conditions, others
+
+
+def flatten(mapping, prefix=""):
+    """Nested parameters as one level, named outer.inner."""
+    flat = {}
+    for key, value in mapping.items():
+        if isinstance(value, dict):
+            flat.update(flatten(value, f"{prefix}{key}."))
+        else:
+            flat[f"{prefix}{key}"] = value
+    return flat
 
 
 def printed_figures(path):
@@ -319,6 +327,18 @@ def number(value):
     if abs(value) >= 1e4:
         return f"{value:.0f}"
     return f"{value:.4g}"
+
+
+def cell_text(value):
+    if value is None:
+        return ""
+    if isinstance(value, bool):
+        return "yes" if value else "no"
+    if isinstance(value, (int, float)):
+        return number(float(value)) if math.isfinite(value) else str(value)
+    if isinstance(value, list):
+        return ", ".join(cell_text(item) for item in value)
+    return str(value)
 
 
 def unit_of(name):
@@ -690,7 +710,7 @@ class Datasheet:
 
     def caption(self, text, config, source):
         self.figure_count += 1
-        return (f"*Figure {self.figure_count}. {text}. Plotted by `make datasheet` from `{config.command}` "
+        return (f"*Figure {self.figure_count}. {sentence(text)} Plotted by `make datasheet` from `{config.command}` "
                 f"({source}).*")
 
     def picture(self, key, title, text, config, source):
@@ -831,7 +851,7 @@ class Datasheet:
             f"The whole macro at {corner} ({source}) is shown below from en low through two enables, with the last "
             f"cycles drawn apart. {ready}",
             "",
-            self.picture("osc", f"I and Q at {corner}", f"{words(['iout', 'qout', *logic])} of the osc bench at {corner}",
+            self.picture("osc", f"I and Q at {corner}", f"Whole macro at {corner} with {words(['iout', 'qout', *logic])}",
                          self.main, label),
             "",
             f"The spectrum below is taken over the last {length * 1e6:.1f} us of the same record, a whole number of "
@@ -1015,14 +1035,14 @@ class Datasheet:
             "row with dummies at the ends, and the fixed C and both banks share one common-centroid array of unit "
             "capacitors inside a ring of dummies. kq_peak, kq_ota and kq_bias are simulated as schematics.",
             "",
-            f"The core's area is {number(area)} um2, from {area_source}. Its DRC, LVS and extraction in that run "
+            f"The core's area is {area:.0f} um2, from {area_source}. Its DRC, LVS and extraction in that run "
             "gave the results below.",
             "",
             table(["Check", "Status", "Result"], rows),
             "",
             f"![kq_core layout]({link})",
             "",
-            f"*Figure {self.figure_count}. kq_core layout, written by `make layout` ({LAYOUT_PICTURE}).*",
+            f"*Figure {self.figure_count}. The kq_core layout, written by `make layout` ({LAYOUT_PICTURE}).*",
         ])
 
     # 8 Model -------------------------------------------------------------------
@@ -1055,20 +1075,19 @@ class Datasheet:
             return "\n".join(lines)
 
         # fitted parameters
+        missing = [corner for corner in corners if not folders[corner]]
+        if missing:
+            lines += ["", f"The model bench was not run at {words(missing)}."]
         for corner in corners:
             if not folders[corner]:
-                lines += ["", f"The model bench was not run at {corner}."]
                 continue
             path = folders[corner][0] / "model_params.json"
             fits, others = read_model_params(path)
             names = []
             for fit in fits.values():
                 names += [name for name in fit if name not in names]
-            param_rows = [[name] + [fit[name] if isinstance(fit.get(name), str) else number(fit.get(name))
-                                    if fit.get(name) is not None else "" for fit in fits.values()]
-                          for name in names]
-            param_rows += [[key, value if isinstance(value, str) else number(value)] + [""] * (len(fits) - 1)
-                           for key, value in others.items()]
+            param_rows = [[name] + [cell_text(fit.get(name)) for fit in fits.values()] for name in names]
+            param_rows += [[key, cell_text(value)] + [""] * (len(fits) - 1) for key, value in others.items()]
             lines += ["", f"The parameters fitted at {corner} ({self.run_folder_label(config, path)}) are listed "
                           "below for each condition.", "", table(["Parameter", *fits], param_rows)]
 

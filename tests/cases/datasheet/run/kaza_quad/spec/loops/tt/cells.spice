@@ -1,0 +1,4 @@
+* The cells of bench loops
+* kq_bias
+.subckt kq_bias a b
+.ends
