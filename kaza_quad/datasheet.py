@@ -31,6 +31,7 @@ DATASHEET        = "datasheet.md"
 LAYOUT_PICTURE   = "doc/kq_core_layout.png"
 CTRL_RTL         = "rtl/kq_ctrl.sv"
 GENERATOR        = "make datasheet (python3 -m kaza_quad.datasheet)"
+PLOT_CORNER      = "tt"
 
 # kq_ctrl register, checked against the RTL once it exists
 READY_CYCLES     = 4096
@@ -241,6 +242,7 @@ class Config:
     run: Path = None
     report: dict = None
     values: list = field(default_factory=list)
+    extracted: dict = field(default_factory=dict)
 
     @property
     def command(self):
@@ -297,11 +299,12 @@ def bench_log(folder):
 
 
 def holds_extracted(config, bench, corner):
-    for folder in run_folders(config, bench, corner):
-        cells = folder / "cells.spice"
-        if cells.is_file() and EXTRACTED_CELL.search(read_text(cells, "bench cells")):
-            return True
-    return False
+    key = (bench, corner)
+    if key not in config.extracted:
+        config.extracted[key] = any(
+            (folder / "cells.spice").is_file() and EXTRACTED_CELL.search(read_text(folder / "cells.spice", "bench cells"))
+            for folder in run_folders(config, bench, corner))
+    return config.extracted[key]
 
 
 def source_of(config, bench, corner, netlist):
@@ -717,9 +720,6 @@ class Datasheet:
         name = PLOTS[key]
         return f"![{title}]({name})\n\n" + self.caption(text, config, source)
 
-    def pending_for(self, config, row):
-        return pending_reason(self.pending, f"{config.name}:spec:{row}")
-
     # 1 Description -------------------------------------------------------------
 
     def description(self):
@@ -760,7 +760,7 @@ class Datasheet:
 
     # 3 Operating conditions ----------------------------------------------------
 
-    def conditions(self):
+    def operating_conditions(self):
         corners = self.main.corners
         rows = [[corner["name"], corner.get("process", ""), number(corner["vdd"]), number(corner["temp"]),
                  corner.get("res", "typical"), corner.get("cap", "typical"), corner.get("hbt", "typical")]
@@ -821,8 +821,12 @@ class Datasheet:
         lines += ["", self.waveforms()]
         return "\n".join(lines)
 
+    def plot_corner(self):
+        names = [corner["name"] for corner in self.main.corners]
+        return PLOT_CORNER if PLOT_CORNER in names else names[0]
+
     def osc_record(self):
-        corner = self.main.corners[0]["name"]
+        corner = self.plot_corner()
         folders = run_folders(self.main, "osc", corner)
         if not folders:
             return None, corner
@@ -907,7 +911,10 @@ class Datasheet:
 
         figure_rows = [[name] + [number(printed[name].get(corner)) for corner in corners] + [unit_of(name)]
                        for name in printed]
-        lines += ["", "The trim bench printed the figures below at each corner.", "",
+        figure_rows.append(["source"] + [source_of(config, "trim", corner, "schematic") if corner in logs else "not run"
+                                         for corner in corners] + [""])
+        lines += ["", "The trim bench printed the figures below at each corner. The last line names the netlist "
+                      "of the transistor runs.", "",
                   table(["Figure", *corners, "Unit"], figure_rows)]
 
         run_rows = []
@@ -921,7 +928,8 @@ class Datasheet:
                           f"{TARGET_HZ / 1e6:.3f} MHz.", "",
                       table(["Corner", "Code", "Transistors (MHz)", "Model (MHz)", "Error (%)"], run_rows)]
 
-        lines += ["", self.freq_code(corners[0], logs.get(corners[0]))]
+        corner = self.plot_corner()
+        lines += ["", self.freq_code(corner, logs.get(corner))]
         return "\n".join(lines)
 
     def freq_code(self, corner, trim_folder):
@@ -1055,8 +1063,9 @@ class Datasheet:
             found = figure_values(config, figure)
             limit_rows = [row for row in config.rows if row["figure"] == figure]
             limit = limit_text(limit_rows[0]) if limit_rows else "no row"
+            sources = sorted({source for _, source in found.values()})
             rows.append([figure, limit] + [number(found[corner][0]) if corner in found else "not run"
-                                           for corner in corners] + [unit_of(figure)])
+                                           for corner in corners] + [unit_of(figure), words(sources) or "not run"])
         lines = [
             "## 8 Model",
             "",
@@ -1065,7 +1074,7 @@ class Datasheet:
             "transient of the whole macro at the same code. Its agreement and its temperature drift at the trimmed "
             "code are given below.",
             "",
-            table(["Figure", "Limit", *corners, "Unit"], rows),
+            table(["Figure", "Limit", *corners, "Unit", "Source"], rows),
         ]
         folders = {corner: run_folders(config, "model", corner) for corner in corners}
         if "model" not in config.benches and not any(folders.values()):
@@ -1091,8 +1100,8 @@ class Datasheet:
             lines += ["", f"The parameters fitted at {corner} ({self.run_folder_label(config, path)}) are listed "
                           "below for each condition.", "", table(["Parameter", *fits], param_rows)]
 
-        # drift plot at the first corner
-        corner = corners[0]
+        # drift plot
+        corner = self.plot_corner()
         if not folders[corner]:
             raise DatasheetError(f"{config.spec_dir / 'model'}: no run folder at {corner}")
         path = folders[corner][0] / "freq_temp.csv"
@@ -1174,7 +1183,7 @@ class Datasheet:
     # Whole document ------------------------------------------------------------
 
     def text(self):
-        sections = [self.description(), self.pins(), self.conditions(), self.characteristics(), self.trim(),
+        sections = [self.description(), self.pins(), self.operating_conditions(), self.characteristics(), self.trim(),
                     self.control(), self.layout(), self.model(), self.not_met(), self.runs()]
         head = [
             f"<!-- Generated by {GENERATOR}. Do not edit by hand. -->",

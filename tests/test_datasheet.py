@@ -139,8 +139,9 @@ def test_trim_model_and_logic_figures(project):
     assert "| model_code_offset | 1 | not run | not run |  |" in trim
     assert "| tt | 25 | 0.99690 | 0.99250 | -0.310 |" in trim
     assert "searched on the model" in trim
+    assert "| source | extracted core, other blocks schematic | not run | not run |  |" in trim
     model = section(text, 8)
-    assert "| model.freq_agreement_pct | at most 2 | 0.8 | not run | not run | % |" in model
+    assert "| model.freq_agreement_pct | at most 2 | 0.8 | not run | not run | % | model |" in model
     assert "| gm_us | 201.5 | 230 |" in model
     assert "| code | 25 |  |" in model
     logic = section(text, 6)
