@@ -267,6 +267,9 @@ def load_config(root, name):
     rows += own.get("spec", [])
     if not corners:
         raise DatasheetError(f"{path}: no corner in the configuration or its limits")
+    for corner in corners:
+        if not {"name", "vdd", "temp"} <= set(corner):
+            raise DatasheetError(f"{path}: a corner without a name, vdd or temp")
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise DatasheetError(f"{path}: a [[spec]] row without a name or figure")
@@ -720,7 +723,7 @@ class Datasheet:
         name = PLOTS[key]
         return f"![{title}]({name})\n\n" + self.caption(text, config, source)
 
-    # 1 Description -------------------------------------------------------------
+    # 1 Description
 
     def description(self):
         rows = len(self.main.rows) + len(self.core.rows)
@@ -747,7 +750,7 @@ class Datasheet:
             "are listed in section 10.",
         ])
 
-    # 2 Pins --------------------------------------------------------------------
+    # 2 Pins
 
     def pins(self):
         return "\n".join([
@@ -758,7 +761,7 @@ class Datasheet:
             readme_table(self.readme, "Pins"),
         ])
 
-    # 3 Operating conditions ----------------------------------------------------
+    # 3 Operating conditions
 
     def operating_conditions(self):
         corners = self.main.corners
@@ -788,7 +791,7 @@ class Datasheet:
             lines += ["", f"{subject} judged at {at} at the process of each corner."]
         return "\n".join(lines)
 
-    # 4 Electrical characteristics ---------------------------------------------
+    # 4 Electrical characteristics
 
     def characteristics(self):
         rows = []
@@ -865,7 +868,7 @@ class Datasheet:
         ]
         return "\n".join(lines)
 
-    # 5 Trim --------------------------------------------------------------------
+    # 5 Trim
 
     def trim(self):
         config = self.main
@@ -956,7 +959,7 @@ class Datasheet:
                          config, source),
         ])
 
-    # 6 Control logic -----------------------------------------------------------
+    # 6 Control logic
 
     def control(self):
         rtl = self.root / CTRL_RTL
@@ -1011,7 +1014,7 @@ class Datasheet:
                   "", table(["Figure", "Corner", "Limit", "Value", "Unit", "Source"], rows)]
         return "\n".join(lines)
 
-    # 7 Layout ------------------------------------------------------------------
+    # 7 Layout
 
     def layout(self):
         picture = self.root / LAYOUT_PICTURE
@@ -1053,7 +1056,7 @@ class Datasheet:
             f"*Figure {self.figure_count}. The kq_core layout, written by `make layout` ({LAYOUT_PICTURE}).*",
         ])
 
-    # 8 Model -------------------------------------------------------------------
+    # 8 Model
 
     def model(self):
         config = self.main
@@ -1113,7 +1116,7 @@ class Datasheet:
                                    config, self.run_folder_label(config, path))]
         return "\n".join(lines)
 
-    # 9 Rows not met ------------------------------------------------------------
+    # 9 Rows not met
 
     def not_met(self):
         rows = []
@@ -1154,7 +1157,7 @@ class Datasheet:
                       table(["Item", "Reason"], others)]
         return "\n".join(lines)
 
-    # 10 Runs -------------------------------------------------------------------
+    # 10 Runs
 
     def runs(self):
         rows = []
@@ -1180,7 +1183,7 @@ class Datasheet:
             table(["Input", "SHA-256", "Run"], input_rows),
         ])
 
-    # Whole document ------------------------------------------------------------
+    # Whole document
 
     def text(self):
         sections = [self.description(), self.pins(), self.operating_conditions(), self.characteristics(), self.trim(),
