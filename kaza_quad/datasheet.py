@@ -807,12 +807,13 @@ class Datasheet:
                 if row.get("corners") and len(row["corners"]) < len(config.corners):
                     fewer.append([row["name"], words(row["corners"]), row.get("reason", "none given")])
         own = sorted(name for config in self.configs.values() for name in config.own_rows)
+        origin = (f"The limits are the specification's, except those of {words(own)}, which are the project's own."
+                  if own else "The limits are the specification's.")
         lines = [
             "## 4 Electrical characteristics",
             "",
             "The table below gives every row at each corner where it is judged, with the worst figure seen there. "
-            "The limits are the specification's, except those of "
-            f"{words(own)}, which are the project's own. Source names the netlist that produced the figure, and "
+            f"{origin} Source names the netlist that produced the figure, and "
             "Run the configuration whose sign-off run judged it (section 10). A figure absent from the run is "
             "marked 'not run'. Stretch rows are printed and gate nothing.",
             "",
