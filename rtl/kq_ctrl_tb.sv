@@ -121,23 +121,10 @@ module kq_ctrl_tb;
     // -------------------------------------------------------------------------
     // Bus tasks
     // -------------------------------------------------------------------------
-    // Inputs change on the falling edge, and every task returns 1 ns after
-    // the rising edge that sampled its last write.
+    // Inputs change on the falling edge. Each task returns 1 ns after a
+    // rising edge, once the outputs have settled.
 
     task automatic write(input bit en_value, input int code_value);
-        @(negedge clk);
-        wr     = 1'b1;
-        en_d   = en_value;
-        code_d = 6'(code_value);
-        @(posedge clk);
-        #1;
-        @(negedge clk);
-        wr = 1'b0;
-        @(posedge clk);
-        #1;
-    endtask
-
-    task automatic write_now(input bit en_value, input int code_value);
         @(negedge clk);
         wr     = 1'b1;
         en_d   = en_value;
@@ -203,52 +190,52 @@ module kq_ctrl_tb;
         code_d = 6'd0;
 
         // code written while disabled
-        write_now(1'b0, 33);
+        write(1'b0, 33);
         expect_outputs(1'b0, 33, 1'b0, "code written while disabled");
         expect_ready_low(READY_CYCLES + LATE_CYCLES, "disabled with a new code");
 
         // enable
-        write_now(1'b1, 33);
+        write(1'b1, 33);
         expect_outputs(1'b1, 33, 1'b0, "first edge after the enable");
         expect_ready_after(READY_CYCLES, "enable");
 
         // a write that changes nothing
-        write_now(1'b1, 33);
+        write(1'b1, 33);
         expect_outputs(1'b1, 33, 1'b1, "repeated write while ready");
         cycles(10);
         expect_outputs(1'b1, 33, 1'b1, "ten cycles after the repeated write");
 
         // code written while enabled
-        write_now(1'b1, 34);
+        write(1'b1, 34);
         expect_outputs(1'b1, 34, 1'b0, "first edge after a new code");
         expect_ready_after(READY_CYCLES, "new code while enabled");
 
         // new code in the middle of a count
-        write_now(1'b1, 35);
+        write(1'b1, 35);
         cycles(1000);
-        write_now(1'b1, 36);
+        write(1'b1, 36);
         expect_outputs(1'b1, 36, 1'b0, "second code in the middle of a count");
         cycles(2000);
-        write_now(1'b1, 36);
+        write(1'b1, 36);
         expect_ready_after(READY_CYCLES - 2001, "repeated write in the middle of a count");
 
         // disable
-        write_now(1'b0, 36);
+        write(1'b0, 36);
         expect_outputs(1'b0, 36, 1'b0, "first edge after the disable");
         expect_ready_low(READY_CYCLES + LATE_CYCLES, "disabled");
 
         // re-enable
-        write_now(1'b1, 36);
+        write(1'b1, 36);
         expect_outputs(1'b1, 36, 1'b0, "first edge after the second enable");
         expect_ready_after(READY_CYCLES, "second enable");
 
         // disable in the middle of a count, then enable at once
-        write_now(1'b0, 36);
-        write_now(1'b1, 12);
+        write(1'b0, 36);
+        write(1'b1, 12);
         cycles(100);
-        write_now(1'b0, 12);
+        write(1'b0, 12);
         expect_outputs(1'b0, 12, 1'b0, "disable in the middle of a count");
-        write_now(1'b1, 12);
+        write(1'b1, 12);
         expect_ready_after(READY_CYCLES, "enable straight after a disable");
 
         // back-to-back writes with the strobe held
@@ -267,8 +254,8 @@ module kq_ctrl_tb;
         expect_ready_after(READY_CYCLES, "strobe held for two writes");
 
         // reset in the middle of a count, asserted between clock edges
-        write_now(1'b0, 51);
-        write_now(1'b1, 20);
+        write(1'b0, 51);
+        write(1'b1, 20);
         cycles(2000);
         #(PERIOD_NS / 4);
         in_reset = 1'b1;
