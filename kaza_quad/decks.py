@@ -43,9 +43,10 @@ def check_code(code):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def deck_text(bench, header, netlist, code=None, at_trim_point=True):
+def deck_text(bench, header, netlist, code=None, at_trim_point=True, temp_c=None, vdd_v=None):
     """A bench with the corner's header and cells, held at 27 C and 1.2 V
-    unless at_trim_point is false, when it keeps the corner's own."""
+    unless at_trim_point is false, when it keeps the corner's own. temp_c and
+    vdd_v, when given, set the temperature and supply instead."""
     lines = Path(bench).read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     if code is not None:
@@ -56,8 +57,15 @@ def deck_text(bench, header, netlist, code=None, at_trim_point=True):
 
     # The header sets the corner's own temperature and supply. The later
     # lines win in ngspice, so the trim runs at 27 C and 1.2 V at every corner.
-    trim_point = [f".temp {TRIM_TEMP_C}", f".param vdd={TRIM_VDD_V}"] if at_trim_point else []
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *trim_point, body]) + "\n"
+    if at_trim_point:
+        temp_c = TRIM_TEMP_C if temp_c is None else temp_c
+        vdd_v = TRIM_VDD_V if vdd_v is None else vdd_v
+    conditions = []
+    if temp_c is not None:
+        conditions.append(f".temp {float(temp_c):g}")
+    if vdd_v is not None:
+        conditions.append(f".param vdd={float(vdd_v):g}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *conditions, body]) + "\n"
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,443 @@
+# ------------------------------------------------------------------------------
+# model.py -- Verilog-A model fit, model runs and the model bench
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, TRIM_TEMP_C, TRIM_VDD_V, DeckError, check_code, deck_text,
+                             plain, run_spice, setting)
+from kaza_quad.measure import MeasurementError, WaveformError, count_frequency, load_columns
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+FIT_DECK   = ROOT / "benches" / "model_ac.sp"
+MODEL_VA   = ROOT / "model" / "kq_osc.va"
+FIT_CODES  = (0, 1, 2, 3, 4, 5, 6, 8, 9, 10, 12, 16, 17, 18, 20, 21, 24, 25, 31, 32, 33, 34, 36, 40, 42, 47,
+              48, 55, 59, 61, 62, 63)
+SWEEP_FILE = "model_ac_{code}.dat"
+SWEEP_COLUMNS = ("ha_re", "ha_im", "hb_re", "hb_im", "za_re", "za_im", "zb_re", "zb_im", "zr_re", "zr_im")
+DRIFT_TEMPS_C = (-40, 27, 85)
+
+
+class FitError(DeckError):
+    """The block simulations cannot be read or fitted, so no model is valid."""
+
+
+# ------------------------------------------------------------------------------
+# Block simulations
+# ------------------------------------------------------------------------------
+
+def load_sweep(path):
+    """One code's sweep as complex arrays keyed ha, hb, za, zb, zr, with f."""
+    vectors = {"frequency": "t", **{name: name for name in SWEEP_COLUMNS}}
+    try:
+        columns = load_columns(path, vectors, min_rows=20)
+    except WaveformError as error:
+        raise FitError(f"block simulation output {path}: {error}") from None
+    sweep = {"f": np.asarray(columns["t"], dtype=float)}
+    for name in ("ha", "hb", "za", "zb", "zr"):
+        sweep[name] = np.asarray(columns[name + "_re"]) + 1j * np.asarray(columns[name + "_im"])
+    if not np.all(np.diff(sweep["f"]) > 0) or not all(np.all(np.isfinite(v)) for v in sweep.values()):
+        raise FitError(f"block simulation output {path} holds a garbled sweep")
+    return sweep
+
+
+def block_simulation(folder, header, netlist, temp_c=TRIM_TEMP_C, vdd_v=TRIM_VDD_V):
+    """kq_core with the loop broken at temp_c and vdd_v: the printed figures
+    and one sweep per fit code."""
+    folder = Path(folder)
+    deck = deck_text(FIT_DECK, header, netlist, temp_c=temp_c, vdd_v=vdd_v)
+    printed = run_spice(deck, folder)
+    for name in ("vctl_v", "f_zero_hz", "r_lone_ohm", "c_unit_f"):
+        if name not in printed:
+            raise FitError(f"the block simulation in {folder} printed no {name}")
+    sweeps = {code: load_sweep(folder / SWEEP_FILE.format(code=code)) for code in FIT_CODES}
+    return printed, sweeps
+
+
+# ------------------------------------------------------------------------------
+# Section equations
+# ------------------------------------------------------------------------------
+# Each section is R and C(code) from its input to the FVF inputs at p and n
+# (rf in series with lf), In through the n mirror's pole, Iz = In - Ip
+# through the pair's pole, and gain k into the next input, where go shunts it.
+
+PAIRS      = tuple((i, j) for i in range(6) for j in range(i + 1, 6))
+BANK_NAMES = ("c0", *(f"cb{i}" for i in range(6)), *(f"x{i}{j}" for i, j in PAIRS))
+
+
+def bits(code):
+    return np.array([(code >> i) & 1 for i in range(6)], dtype=float)
+
+
+def bank_terms(code):
+    """Terms of C(code): 1, each bit, and each pair of bits with exactly one on.
+
+    The pair terms take the coupling between the bottom-plate nets of two
+    weights, which joins C only while one of them is open.
+    """
+    b = bits(code)
+    return np.concatenate(([1.0], b, [b[i] + b[j] - 2 * b[i] * b[j] for i, j in PAIRS]))
+
+
+def bank_capacitance(section, code):
+    return float(bank_terms(code) @ np.array([section[name] for name in BANK_NAMES]))
+
+
+def section_response(section, code, capacitance, s, z_next):
+    """Output current into the next input per input current, and the input impedance."""
+    zf = section["rf"] + s * section["lf"]
+    yp = 1 / (section["r"] + zf)
+    yn = 1 / (1 / (s * capacitance) + zf)
+    y_in = s * section["coff"] * (CODE_MAX - code) + yp + yn
+    iz = (yn / (1 + s * section["tn"]) - yp) / y_in
+    h = section["k"] * iz / (1 + s * section["tau"]) / (1 + section["go"] * z_next)
+    return h, 1 / y_in
+
+
+def zero_phase_hz(f, loop):
+    """Frequency at which the loop phase falls through zero, log-interpolated."""
+    phase = np.unwrap(np.angle(loop))
+    falling = np.flatnonzero((phase[:-1] > 0) & (phase[1:] <= 0))
+    if len(falling) == 0:
+        raise FitError("the loop phase does not cross zero in the sweep")
+    i = falling[0]
+    return float(np.exp(np.interp(0.0, [phase[i + 1], phase[i]], [np.log(f[i + 1]), np.log(f[i])])))
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+STRUCTURE = ("k", "tau", "tn", "go", "coff", "rf", "lf", "c0", "clsb")
+SCALE     = np.array([1.0, 10e-9, 10e-9, 1e-6, 1e-15, 100.0, 10e-6, 1e-12, 80e-15])
+START     = np.array([1.0, 2.0, 0.5, 1.0, 3.0, 2.0, 1.0, 6.2, 1.0])
+POSITIVE  = ("tau", "tn", "rf", "lf", "c0")
+
+
+def levenberg_marquardt(residual, x, iterations=200):
+    """Least squares of residual(x) from x, with a forward-difference Jacobian."""
+    x = np.asarray(x, dtype=float)
+    damping = 1e-3
+    r = residual(x)
+    cost = r @ r
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(x)))
+        for j in range(len(x)):
+            dx = np.zeros_like(x)
+            dx[j] = 1e-6 * max(1.0, abs(x[j]))
+            jacobian[:, j] = (residual(x + dx) - r) / dx[j]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = residual(x + step)
+            if np.all(np.isfinite(trial)) and trial @ trial < cost:
+                x, r, cost = x + step, trial, trial @ trial
+                damping = max(damping / 5, 1e-9)
+                break
+            damping *= 5
+            if damping > 1e9:
+                return x, r
+        if np.max(np.abs(step)) < 1e-9:
+            break
+    return x, r
+
+
+def _section_data(sweep, name):
+    """Measured transfer, own input impedance and next input impedance."""
+    if name == "a":
+        return sweep["ha"], sweep["za"], sweep["zb"]
+    return sweep["hb"], sweep["zb"], sweep["zr"]
+
+
+def _misfit(section, code, capacitance, sweep, name):
+    h_data, z_data, z_next = _section_data(sweep, name)
+    h, z = section_response(section, code, capacitance, 2j * np.pi * sweep["f"], z_next)
+    errors = np.concatenate((np.log(h / h_data), np.log(z / z_data)))
+    return np.concatenate((errors.real, errors.imag))
+
+
+def fit_section(sweeps, name, r_ohm):
+    """Fitted parameters of section a or b from the block simulation sweeps."""
+    if len(sweeps) < len(BANK_NAMES) + 4:
+        raise FitError(f"{len(sweeps)} codes cannot fix the {len(BANK_NAMES)} terms of C(code)")
+
+    # structure, with C linear in the code
+    def structure(x):
+        section = dict(zip(STRUCTURE, x * SCALE), r=r_ohm)
+        return np.concatenate([_misfit(section, code, section["c0"] + section["clsb"] * code, sweep, name)
+                               for code, sweep in sweeps.items()])
+
+    # Iz is -Iin at low frequency, so k takes the opposite sign of the transfer there
+    start = START.copy()
+    start[0] = -1.0 if np.real(_section_data(sweeps[min(sweeps)], name)[0][0]) > 0 else 1.0
+    x, _ = levenberg_marquardt(structure, start)
+    section = dict(zip(STRUCTURE, x * SCALE), r=r_ohm)
+    bad = [key for key in POSITIVE if not section[key] >= 0]
+    if bad:
+        raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")
+
+    # C at each code alone, then C(code) from its bit and pair terms
+    capacitances = []
+    for code, sweep in sweeps.items():
+        guess = section["c0"] + section["clsb"] * code
+        y, _ = levenberg_marquardt(lambda y: _misfit(section, code, y[0] * guess, sweep, name), np.array([1.0]))
+        capacitances.append(y[0] * guess)
+    terms = np.array([bank_terms(code) for code in sweeps])
+    weights, *_ = np.linalg.lstsq(terms, np.array(capacitances), rcond=None)
+    del section["c0"], section["clsb"]
+    section.update(zip(BANK_NAMES, (float(w) for w in weights)))
+    return {key: float(value) for key, value in section.items()}
+
+
+def fit(printed, sweeps):
+    """Both sections, with the residual and the zero-phase error over the fit codes."""
+    model = {"a": fit_section(sweeps, "a", printed["r_lone_ohm"]),
+             "b": fit_section(sweeps, "b", printed["r_lone_ohm"]),
+             "vctl_one": printed["vctl_v"]}
+
+    # residual in % of the measured transfers and impedances
+    misfits = [_misfit(model[name], code, bank_capacitance(model[name], code), sweep, name)
+               for name in ("a", "b") for code, sweep in sweeps.items()]
+    model["residual_pct"] = float(100 * np.sqrt(np.mean(np.concatenate(misfits) ** 2)))
+
+    # zero-phase frequency of the loop against the block simulation
+    worst = 0.0
+    for code, sweep in sweeps.items():
+        s = 2j * np.pi * sweep["f"]
+        h_a, _ = section_response(model["a"], code, bank_capacitance(model["a"], code), s, sweep["zb"])
+        h_b, _ = section_response(model["b"], code, bank_capacitance(model["b"], code), s, sweep["zr"])
+        error = zero_phase_hz(sweep["f"], h_a * h_b) / zero_phase_hz(sweep["f"], sweep["ha"] * sweep["hb"]) - 1
+        worst = max(worst, abs(100 * error))
+    model["zero_phase_error_pct"] = worst
+    if not (math.isfinite(model["residual_pct"]) and model["residual_pct"] < 5.0):
+        raise FitError(f"the fit leaves {model['residual_pct']:.3g} % rms residual, 5 % at most")
+    return model
+
+
+def fit_at(folder, header, netlist, temp_c, vdd_v):
+    """Block simulation and fit at one temperature and supply."""
+    printed, sweeps = block_simulation(folder, header, netlist, temp_c, vdd_v)
+    return fit(printed, sweeps)
+
+
+def condition_key(temp_c, vdd_v):
+    return f"{float(temp_c):g}C_{float(vdd_v):g}V"
+
+
+# ------------------------------------------------------------------------------
+# Compile
+# ------------------------------------------------------------------------------
+
+def compile_model(folder):
+    """kq_osc.va compiled by OpenVAF into folder; returns the OSDI file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "kq_osc.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(MODEL_VA), "-o", str(target)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FitError("openvaf is not on PATH") from None
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise FitError(f"openvaf failed on {MODEL_VA.name}, see {folder / 'openvaf.log'}")
+    return target
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+MODEL_STOP_S = 80e-6
+MODEL_STEP_S = 5e-9
+COUNT_CYCLES = 20
+
+
+def model_card(name, model):
+    values = {"vctl_one": model["vctl_one"]}
+    for section in ("a", "b"):
+        values.update({f"{section}_{key}": value for key, value in model[section].items()})
+    fields = " ".join(f"{key}={value:.8g}" for key, value in values.items())
+    return f".model {name} kq_osc({fields})"
+
+
+def model_deck(osdi, cases):
+    """One model instance for each (model, code) in cases, each with its own
+    inputs and 1 kOhm loads, enabled at 1 us."""
+    lines = ["kaza-quad model transient", ".control", f"pre_osdi {osdi}", ".endc",
+             "Vdd   vdd   0  1.2", "Vhalf half  0  0.6", "Ven   en_s  0  pwl(0 0 1u 0 1.001u 1.2)"]
+    for n, (model, code) in enumerate(cases):
+        check_code(code)
+        lines.append(model_card(f"kq{n}", model))
+        lines.append(f"Iref{n}  vdd   ir{n}  10u")
+        lines.append(f"Rref{n}  vdd   ir{n}  10meg")
+        lines.append(f"Ren{n}   en_s  en{n}  200")
+        for bit in range(6):
+            level = "vdd" if (code >> bit) & 1 else "0"
+            lines.append(f"Rc{n}_{bit}  {level}  c{n}_{bit}  1k")
+        pins = " ".join(f"c{n}_{bit}" for bit in range(5, -1, -1))
+        lines.append(f"N{n}  ir{n} en{n} {pins} i{n} q{n} vdd 0 kq{n}")
+        lines.append(f"Rli{n}  i{n}  li{n}  1k")
+        lines.append(f"Vli{n}  li{n}  half  0")
+        lines.append(f"Rlq{n}  q{n}  half  1k")
+    probes = " ".join(f"i(vli{n})" for n in range(len(cases)))
+    names = " ".join(f"iout{n}" for n in range(len(cases)))
+    lines += [".control", "set num_threads=1", f"save {probes}",
+              f"tran {MODEL_STEP_S:g} {MODEL_STOP_S:g} 0 {MODEL_STEP_S:g}"]
+    lines += [f"let iout{n} = i(vli{n})" for n in range(len(cases))]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata model_tran.dat {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_frequencies(folder, osdi, cases):
+    """Counted frequency of each (model, code) in cases, from one model transient."""
+    folder = Path(folder)
+    run_spice(model_deck(osdi, cases), folder)
+    vectors = {"time": "t", **{f"iout{n}": n for n in range(len(cases))}}
+    columns = load_columns(folder / "model_tran.dat", vectors)
+    frequencies = []
+    for n, (_, code) in enumerate(cases):
+        try:
+            frequencies.append(count_frequency(columns["t"], columns[n], cycles=COUNT_CYCLES))
+        except MeasurementError as error:
+            raise MeasurementError(f"model at code {code}: {error}") from None
+    return frequencies
+
+
+def model_table(folder, osdi, model):
+    """Model frequency at every code."""
+    return model_frequencies(folder, osdi, [(model, code) for code in range(CODE_MIN, CODE_MAX + 1)])
+
+
+def model_code(table):
+    from kaza_quad.trim import bisect_code
+    return bisect_code(lambda code: table[code])
+
+
+def model_search(folder, header, netlist):
+    """Fit at 27 C and 1.2 V, the model at every code, and its trim code.
+
+    Returns (code, fitted model, table of 64 frequencies, OSDI file).
+    """
+    folder = Path(folder)
+    model = fit_at(folder / "fit_trim_point", header, netlist, TRIM_TEMP_C, TRIM_VDD_V)
+    osdi = compile_model(folder / "osdi")
+    table = model_table(folder / "model_table", osdi, model)
+    return model_code(table), model, table, osdi
+
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+def write_csv(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.8g}" if isinstance(value, float) else str(value) for value in row)
+                                  for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def transistor_frequency(folder, header, netlist, code, temp_c=None, vdd_v=None):
+    """Whole-macro transient at code, at the corner's own conditions unless given."""
+    from kaza_quad.trim import TRACE_FILE, TRAN_DECK, trace_frequency_hz
+    at_trim_point = temp_c is not None
+    run_spice(deck_text(TRAN_DECK, header, netlist, code, at_trim_point=at_trim_point, temp_c=temp_c, vdd_v=vdd_v),
+              folder)
+    return trace_frequency_hz(Path(folder) / TRACE_FILE)
+
+
+def model_bench(folder, header, netlist):
+    folder = Path(folder)
+    started = time.monotonic()
+    temp_c = float(setting("SIGNOFF_TEMP"))
+    vdd_v = float(setting("SIGNOFF_VDD"))
+    fits = {}
+
+    # trim code on the model at 27 C and 1.2 V
+    code, trim_model, table, osdi = model_search(folder, header, netlist)
+    fits[condition_key(TRIM_TEMP_C, TRIM_VDD_V)] = trim_model
+    write_csv(folder / "freq_code.csv", ("code", "model_hz"), [(c, f) for c, f in enumerate(table)])
+
+    # model and transistors at the corner's own conditions
+    corner_key = condition_key(temp_c, vdd_v)
+    if corner_key not in fits:
+        fits[corner_key] = fit_at(folder / f"fit_{corner_key}", header, netlist, temp_c, vdd_v)
+    model_hz, = model_frequencies(folder / "model_corner", osdi, [(fits[corner_key], code)])
+    transistor_hz = transistor_frequency(folder / "transistors", header, netlist, code)
+    agreement = 100 * abs(model_hz - transistor_hz) / transistor_hz
+
+    # drift over temperature at the trimmed code, 1.2 V
+    for temp in DRIFT_TEMPS_C:
+        key = condition_key(temp, TRIM_VDD_V)
+        if key not in fits:
+            fits[key] = fit_at(folder / f"fit_{key}", header, netlist, temp, TRIM_VDD_V)
+    drift_keys = [condition_key(temp, TRIM_VDD_V) for temp in DRIFT_TEMPS_C]
+    drift_hz = model_frequencies(folder / "model_drift", osdi, [(fits[key], code) for key in drift_keys])
+    reference = drift_hz[DRIFT_TEMPS_C.index(TRIM_TEMP_C)]
+    write_csv(folder / "freq_temp.csv", ("temp_c", "model_hz"), list(zip(DRIFT_TEMPS_C, drift_hz)))
+    drift = max(100 * abs(f - reference) / reference for f in drift_hz)
+
+    (folder / "model_params.json").write_text(json.dumps(fits, indent=2, sort_keys=True) + "\n")
+    return {
+        "freq_agreement_pct": agreement,
+        "temp_drift_pct": drift,
+        "code": code,
+        "model_hz": model_hz,
+        "transistor_hz": transistor_hz,
+        "fit_residual_pct": max(model["residual_pct"] for model in fits.values()),
+        "fit_zero_phase_pct": max(model["zero_phase_error_pct"] for model in fits.values()),
+        "bench_minutes": (time.monotonic() - started) / 60,
+    }
+
+
+def fit_bench(folder, header, netlist):
+    """Fit at 27 C and 1.2 V and compile, for make model."""
+    folder = Path(folder)
+    model = fit_at(folder / "fit_trim_point", header, netlist, TRIM_TEMP_C, TRIM_VDD_V)
+    compile_model(folder / "osdi")
+    (folder / "model_params.json").write_text(json.dumps({condition_key(TRIM_TEMP_C, TRIM_VDD_V): model},
+                                                         indent=2, sort_keys=True) + "\n")
+    figures = {f"{section}_{key}": value for section in ("a", "b") for key, value in model[section].items()}
+    figures["vctl_one"] = model["vctl_one"]
+    figures["fit_residual_pct"] = model["residual_pct"]
+    figures["fit_zero_phase_pct"] = model["zero_phase_error_pct"]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
+USAGE = """usage: python3 -m kaza_quad.model              model bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set
+       python3 -m kaza_quad.model --fit-only   the fit at 27 C and 1.2 V and the OpenVAF compile only"""
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if args not in ([], ["--fit-only"]):
+        print(USAGE, file=sys.stderr)
+        return 2
+    bench = fit_bench if args else model_bench
+    try:
+        figures = bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
+    except (DeckError, MeasurementError, WaveformError) as failure:
+        print(plain(f"model: no figure, {failure}"), file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
