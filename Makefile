@@ -65,11 +65,20 @@ layout:
 	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# Block simulations of the corner's process at 27 C and 1.2 V, the fit and the
+# OpenVAF compile, in build/signoff/kaza_quad.sim.model_fit.
+
+model: $(STAMP)
+	signoff sim $(CONFIG) model_fit --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each stops with an error, so nothing reads a missing result as a pass.
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

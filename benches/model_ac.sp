@@ -13,8 +13,6 @@ Iref    vdd     iref_s  10u
 Rref    vdd     iref_s  10meg
 Vrefm   iref_s  iref    0
 Xbias   iref vdig bias vref itarget vdd 0 kq_bias
-Vtgt    itarget tgt 0
-Rtgt    tgt     0   40k
 
 * vctl stands in for the amplitude loop and is searched for unity loop gain
 Vctl    vctl_s  0  0.6
@@ -52,9 +50,13 @@ Rrxp    r_xp  half  20k
 Rrxn    r_xn  half  20k
 Rrxo    r_xo  half  1k
 
-* Spare outputs into their detector-input level, outputs into 1 kOhm
-Raxn    a_xn  half  20k
-Rbxp    b_xp  half  20k
+* Spare outputs into the detector and its replica, as in the closed macro.
+* Against a 20 kOhm stand-in the detector input raises the zero-phase
+* frequency by about 0.6 % at tt, so the real detectors are kept.
+Xpeak   a_xn  itarget vdig vpk  vset  bias vdd 0 kq_peak
+Xpeakr  b_xp  0       vdig vpk2 vset2 bias vdd 0 kq_peak
+
+* Outputs into 1 kOhm
 Rlai    a_xo  lai   1k
 Vlai    lai   half  0
 Rlbq    b_xo  lbq   1k

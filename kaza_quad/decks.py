@@ -23,7 +23,6 @@ TRIM_TEMP_C = 27
 TRIM_VDD_V  = 1.2
 
 ROOT = Path(__file__).resolve().parent.parent
-AC_DECK = ROOT / "benches" / "trim_ac.sp"
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
@@ -104,26 +103,15 @@ def run_spice(deck, folder):
     return figures
 
 
-def coarse_search(folder, header, netlist):
-    """Code from the zero-phase frequency of the broken loop at 27 C and
-    1.2 V, with the AC figures."""
-    ac = run_spice(deck_text(AC_DECK, header, netlist), Path(folder) / "ac")
-    for name in ("code", "f_code_hz", "f_centre_hz"):
-        if name not in ac:
-            raise DeckError(f"the AC search printed no {name}")
-    coarse = int(round(ac["code"]))
-    check_code(coarse)
-    return coarse, ac
-
-
 def run_at_code(deck, folder, header, netlist):
     """Run deck at the corner's own temperature and supply, with the code that
-    the coarse search lands at 27 C and 1.2 V on the corner's process.
+    the model search lands at 27 C and 1.2 V on the corner's process.
 
     Returns (code, the deck's printed figures). The deck runs in folder/NAME,
     NAME being the deck's file name without its suffix.
     """
-    code, _ = coarse_search(folder, header, netlist)
+    from kaza_quad.model import model_search
+    code, _, _, _ = model_search(Path(folder) / "model", header, netlist)
     printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
     return code, printed
 

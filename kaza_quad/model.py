@@ -196,8 +196,24 @@ def fit_section(sweeps, name, r_ohm):
         capacitances.append(y[0] * guess)
     terms = np.array([bank_terms(code) for code in sweeps])
     weights, *_ = np.linalg.lstsq(terms, np.array(capacitances), rcond=None)
-    del section["c0"], section["clsb"]
-    section.update(zip(BANK_NAMES, (float(w) for w in weights)))
+
+    # every parameter together, from there
+    names = STRUCTURE[:-2]
+    scale = np.concatenate((SCALE[:-2], np.full(len(BANK_NAMES), 1e-13)))
+
+    def joint(x):
+        trial = dict(zip(names, x[:len(names)] * scale[:len(names)]), r=r_ohm)
+        bank = x[len(names):] * scale[len(names):]
+        return np.concatenate([_misfit(trial, code, float(bank_terms(code) @ bank), sweep, name)
+                               for code, sweep in sweeps.items()])
+
+    start = np.concatenate(([section[key] for key in names], weights)) / scale
+    x, _ = levenberg_marquardt(joint, start, iterations=50)
+    section = dict(zip(names, x[:len(names)] * scale[:len(names)]), r=r_ohm)
+    section.update(zip(BANK_NAMES, x[len(names):] * scale[len(names):]))
+    bad = [key for key in POSITIVE if key in section and not section[key] >= 0]
+    if bad:
+        raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")
     return {key: float(value) for key, value in section.items()}
 
 
@@ -259,9 +275,9 @@ def compile_model(folder):
 # Model runs
 # ------------------------------------------------------------------------------
 
-MODEL_STOP_S = 80e-6
+MODEL_STOP_S = 120e-6
 MODEL_STEP_S = 5e-9
-COUNT_CYCLES = 20
+COUNT_CYCLES = 40
 
 
 def model_card(name, model):

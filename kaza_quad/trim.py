@@ -6,8 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, coarse_search, deck_text, plain,
-                             run_spice, setting)
+from kaza_quad.decks import CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, deck_text, plain, run_spice, setting
 from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError, WaveformError,
                                amp_ua, count_frequency, load_columns, whole_cycles)
 
@@ -15,12 +14,13 @@ from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, Measure
 # Constants
 # ------------------------------------------------------------------------------
 
-CENTRE_CODE   = 28
+RESET_CODE    = 25
 TARGET_HZ     = 1.0e6
 COUNT_CYCLES  = 20
 
-TRAN_DECK = ROOT / "benches" / "trim_tran.sp"
-TRACE_FILE = "trim_iout.dat"
+TRAN_DECK   = ROOT / "benches" / "trim_tran.sp"
+TRACE_FILE  = "trim_iout.dat"
+POINTS_FILE = "trim_points.csv"
 
 
 class TrimError(DeckError):
@@ -130,13 +130,12 @@ def trace_frequency_hz(path):
     return f_hz
 
 
-def transient_error_pct(code, header, netlist, folder):
+def transient_frequency_hz(code, header, netlist, folder):
     run = Path(folder) / f"code_{code:02d}"
     run_spice(deck_text(TRAN_DECK, header, netlist, code), run)
     f_hz = trace_frequency_hz(run / TRACE_FILE)
-    error = error_pct_of(f_hz)
-    print(f"trim: code {code:2d}, {f_hz / 1e6:.5f} MHz, error {error:+.3f} %", file=sys.stderr)
-    return error
+    print(f"trim: code {code:2d}, {f_hz / 1e6:.5f} MHz, error {error_pct_of(f_hz):+.3f} %", file=sys.stderr)
+    return f_hz
 
 
 # ------------------------------------------------------------------------------
@@ -144,30 +143,34 @@ def transient_error_pct(code, header, netlist, folder):
 # ------------------------------------------------------------------------------
 
 def trim(folder, header, netlist):
-    """Coarse code from the AC bench, then the step search on transients."""
+    """Code from the model at 27 C and 1.2 V, then the step search on transients."""
+    from kaza_quad.model import model_search, write_csv
     folder = Path(folder)
 
-    # coarse search on the zero-phase frequency
-    coarse, ac = coarse_search(folder, header, netlist)
+    # binary search on the model
+    model_code, _, table, _ = model_search(folder / "model", header, netlist)
 
     # transients at the code and its neighbours, and on
-    errors = {}
+    frequencies = {}
 
     def error_at(code):
-        if code not in errors:
-            errors[code] = transient_error_pct(code, header, netlist, folder)
-        return errors[code]
+        if code not in frequencies:
+            frequencies[code] = transient_frequency_hz(code, header, netlist, folder)
+        return error_pct_of(frequencies[code])
 
-    best, error, _ = step_search(coarse, error_at)
-    untrimmed = error_at(CENTRE_CODE)
+    best, error, _ = step_search(model_code, error_at)
+    untrimmed = error_at(RESET_CODE)
+    write_csv(folder / POINTS_FILE, ("code", "transistor_hz", "model_hz"),
+              [(code, frequencies[code], table[code]) for code in sorted(frequencies)])
     return {
         "freq_error_pct": error,
         "untrimmed_error_pct": untrimmed,
         "code": best,
-        "coarse_code": coarse,
-        "transient_runs": len(errors),
-        "ac_error_pct": error_pct_of(ac["f_code_hz"]),
-        "untrimmed_ac_error_pct": error_pct_of(ac["f_centre_hz"]),
+        "model_code": model_code,
+        "model_code_offset": best - model_code,
+        "transient_runs": len(frequencies),
+        "model_error_pct": error_pct_of(table[best]),
+        "model_untrimmed_error_pct": error_pct_of(table[RESET_CODE]),
     }
 
 
