@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 import subprocess
 import sys
 import time
@@ -20,13 +19,19 @@ from kaza_quad.measure import MeasurementError, WaveformError, count_frequency, 
 # Constants
 # ------------------------------------------------------------------------------
 
-FIT_DECK   = ROOT / "benches" / "model_ac.sp"
-MODEL_VA   = ROOT / "model" / "kq_osc.va"
-FIT_CODES  = (0, 1, 2, 3, 4, 5, 6, 8, 9, 10, 12, 16, 17, 18, 20, 21, 24, 25, 31, 32, 33, 34, 36, 40, 42, 47,
-              48, 55, 59, 61, 62, 63)
-SWEEP_FILE = "model_ac_{code}.dat"
+FIT_DECK      = ROOT / "benches" / "model_ac.sp"
+MODEL_VA      = ROOT / "model" / "kq_osc.va"
+SWEEP_FILE    = "model_ac_{code}.dat"
 SWEEP_COLUMNS = ("ha_re", "ha_im", "hb_re", "hb_im", "za_re", "za_im", "zb_re", "zb_im", "zr_re", "zr_im")
 DRIFT_TEMPS_C = (-40, 27, 85)
+MODEL_STOP_S  = 120e-6
+MODEL_STEP_S  = 5e-9
+COUNT_CYCLES  = 40
+
+# Every bit and every pair of bits is toggled among these codes, so the bank's
+# pair terms are fixed. benches/model_ac.sp sweeps the same list.
+FIT_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 9, 10, 12, 16, 17, 18, 20, 21, 24, 25, 31, 32, 33, 34, 36, 40, 42, 47,
+             48, 55, 59, 61, 62, 63)
 
 
 class FitError(DeckError):
@@ -275,11 +280,6 @@ def compile_model(folder):
 # Model runs
 # ------------------------------------------------------------------------------
 
-MODEL_STOP_S = 120e-6
-MODEL_STEP_S = 5e-9
-COUNT_CYCLES = 40
-
-
 def model_card(name, model):
     values = {"vctl_one": model["vctl_one"]}
     for section in ("a", "b"):
@@ -288,11 +288,12 @@ def model_card(name, model):
     return f".model {name} kq_osc({fields})"
 
 
-def model_deck(osdi, cases):
+def model_deck(osdi, cases, vdd_v=TRIM_VDD_V):
     """One model instance for each (model, code) in cases, each with its own
     inputs and 1 kOhm loads, enabled at 1 us."""
     lines = ["kaza-quad model transient", ".control", f"pre_osdi {osdi}", ".endc",
-             "Vdd   vdd   0  1.2", "Vhalf half  0  0.6", "Ven   en_s  0  pwl(0 0 1u 0 1.001u 1.2)"]
+             f"Vdd   vdd   0  {vdd_v:g}", f"Vhalf half  0  {vdd_v / 2:g}",
+             f"Ven   en_s  0  pwl(0 0 1u 0 1.001u {vdd_v:g})"]
     for n, (model, code) in enumerate(cases):
         check_code(code)
         lines.append(model_card(f"kq{n}", model))
@@ -316,10 +317,10 @@ def model_deck(osdi, cases):
     return "\n".join(lines) + "\n"
 
 
-def model_frequencies(folder, osdi, cases):
+def model_frequencies(folder, osdi, cases, vdd_v=TRIM_VDD_V):
     """Counted frequency of each (model, code) in cases, from one model transient."""
     folder = Path(folder)
-    run_spice(model_deck(osdi, cases), folder)
+    run_spice(model_deck(osdi, cases, vdd_v), folder)
     vectors = {"time": "t", **{f"iout{n}": n for n in range(len(cases))}}
     columns = load_columns(folder / "model_tran.dat", vectors)
     frequencies = []
@@ -388,7 +389,7 @@ def model_bench(folder, header, netlist):
     corner_key = condition_key(temp_c, vdd_v)
     if corner_key not in fits:
         fits[corner_key] = fit_at(folder / f"fit_{corner_key}", header, netlist, temp_c, vdd_v)
-    model_hz, = model_frequencies(folder / "model_corner", osdi, [(fits[corner_key], code)])
+    model_hz, = model_frequencies(folder / "model_corner", osdi, [(fits[corner_key], code)], vdd_v)
     transistor_hz = transistor_frequency(folder / "transistors", header, netlist, code)
     agreement = 100 * abs(model_hz - transistor_hz) / transistor_hz
 

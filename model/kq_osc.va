@@ -97,11 +97,11 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
     parameter real iref_nom = 10e-6    from (0:inf);
     parameter real r_iref   = 50e3     from (0:inf);     // reference input, 0.5 V at 10 uA
     parameter real k_det    = 1e4      from (0:inf);     // detector, V per A of envelope
-    parameter real gm_ota   = 1.1e-6   from (0:inf);
-    parameter real c_int    = 20e-12   from (0:inf);
-    parameter real r_zero   = 600e3    from [0:inf);     // series resistor of the integrator
+    parameter real gm_ota   = 2.5e-6   from (0:inf);
+    parameter real c_int    = 2e-12    from (0:inf);
+    parameter real r_zero   = 2e6      from [0:inf);     // series resistor of the integrator
     parameter real vctl_one = 0.55     from (0:inf);     // vctl at unity loop gain
-    parameter real vctl_pre = 0.62     from [0:inf);     // preset held while en is low
+    parameter real gain_pre = 1.035    from [0:inf);     // loop gain preset while en is low
     parameter real r_hold   = 1e3      from (0:inf);
     parameter real out_gain = 5        from (0:inf);     // xo over x+
     parameter real c_kick   = 100e-15  from [0:inf);     // enable edge into section A
@@ -232,7 +232,7 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
         envelope = sqrt(a_x * a_x + b_x * b_x + 1e-24);
         error    = k_det * (iset - envelope);
         I(vint, vss)   <+ ddt(c_int * V(vint, vss)) - on * gm_ota * error
-                          + (1 - on) * (V(vint, vss) - vctl_pre) / r_hold;
+                          + (1 - on) * (V(vint, vss) - gain_pre * vctl_one) / r_hold;
         I(vctl, vss)   <+ (V(vctl, vss) - V(vint, vss) - on * r_zero * gm_ota * error) / r_unit;
 
         // ---------------------------------------------------------------------

@@ -161,3 +161,23 @@ def test_main_without_settings_fails(monkeypatch, capsys):
     assert model.main(["--fit-only"]) != 0
     assert model.main(["--bad"]) == 2
     assert "=" not in capsys.readouterr().out
+
+
+def test_model_transient_follows_the_section_equations(tmp_path):
+    # The closed loop of the made-up sections, each loading the other, must
+    # oscillate at its zero-phase frequency, and stay silent with en low.
+    fitted = {"a": SECTION_A, "b": SECTION_B, "vctl_one": 0.55}
+    osdi = model.compile_model(tmp_path / "osdi")
+    f = np.logspace(np.log10(3e5), np.log10(3e6), 2001)
+    s = 2j * np.pi * f
+    expected = []
+    for code in (5, 40):
+        c_a = model.bank_capacitance(SECTION_A, code)
+        c_b = model.bank_capacitance(SECTION_B, code)
+        _, z_a = model.section_response(SECTION_A, code, c_a, s, 0.0)
+        _, z_b = model.section_response(SECTION_B, code, c_b, s, 0.0)
+        h_a, _ = model.section_response(SECTION_A, code, c_a, s, z_b)
+        h_b, _ = model.section_response(SECTION_B, code, c_b, s, z_a)
+        expected.append(model.zero_phase_hz(f, h_a * h_b))
+    measured = model.model_frequencies(tmp_path / "run", osdi, [(fitted, 5), (fitted, 40)])
+    assert measured == pytest.approx(expected, rel=0.002)

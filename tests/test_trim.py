@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from kaza_quad import decks, trim
+from kaza_quad import decks, model, trim
 from kaza_quad.measure import MeasurementError, WaveformError
 from kaza_quad.trim import TrimError, bisect_code, error_pct_of, step_search
 
@@ -176,3 +176,34 @@ def test_trace_without_oscillation_fails(tmp_path):
         trim.trace_frequency_hz(path)
     with pytest.raises(WaveformError):
         trim.trace_frequency_hz(tmp_path / "missing.dat")
+
+
+# ------------------------------------------------------------------------------
+# Trim on the model
+# ------------------------------------------------------------------------------
+
+def test_trim_from_the_model_code(tmp_path, monkeypatch):
+    # The model lands two codes below the transistors' crossing.
+    _, table = _table("trim_outside_window.toml")
+    model_table = [f * 1.017 for f in table]
+    asked = []
+
+    def search(folder, header, netlist):
+        return bisect_code(lambda code: model_table[code]), {}, model_table, None
+
+    def transient(code, header, netlist, folder):
+        asked.append(code)
+        return table[code]
+
+    monkeypatch.setattr(model, "model_search", search)
+    monkeypatch.setattr(trim, "transient_frequency_hz", transient)
+    figures = trim.trim(tmp_path, "header.spice", "cells.spice")
+    assert figures["model_code"] == 27
+    assert figures["code"] == 25
+    assert figures["model_code_offset"] == -2
+    assert figures["freq_error_pct"] == pytest.approx(0.3404, abs=1e-3)
+    assert figures["untrimmed_error_pct"] == pytest.approx(error_pct_of(table[trim.RESET_CODE]))
+    assert len(asked) == len(set(asked))
+    rows = (tmp_path / trim.POINTS_FILE).read_text().splitlines()
+    assert rows[0] == "code,transistor_hz,model_hz"
+    assert [int(row.split(",")[0]) for row in rows[1:]] == sorted(set(asked))
