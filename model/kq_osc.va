@@ -25,6 +25,7 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
     // -------------------------------------------------------------------------
     // Section A parameters
     // -------------------------------------------------------------------------
+    // Set by the fit in kaza_quad/model.py for each temperature and supply.
     parameter real a_k     = -1.0      from [-10:10];         // current gain at unity loop gain
     parameter real a_tau   = 20e-9     from [0:1e-6];         // pair and output mirror pole
     parameter real a_tn    = 10e-9     from [0:1e-6];         // n mirror pole
@@ -93,6 +94,8 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
     // -------------------------------------------------------------------------
     // Amplitude loop, pins and supply
     // -------------------------------------------------------------------------
+    // These are not fitted. The loop values settle the envelope within 1 uA
+    // of 50 uA about 12 us after enable, with a 30 % overshoot.
     parameter real amp_set  = 10e-6    from (0:inf);     // loop current at the set point, 10 uA reference
     parameter real iref_nom = 10e-6    from (0:inf);
     parameter real r_iref   = 50e3     from (0:inf);     // reference input, 0.5 V at 10 uA
@@ -105,7 +108,7 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
     parameter real r_hold   = 1e3      from (0:inf);
     parameter real out_gain = 5        from (0:inf);     // xo over x+
     parameter real c_kick   = 100e-15  from [0:inf);     // enable edge into section A
-    parameter real idd_on   = 0.73e-3  from [0:inf);
+    parameter real idd_on   = 0.73e-3  from [0:inf);     // supply current while enabled, tt
     parameter real v_smooth = 20e-3    from (0:inf);
     parameter real r_unit   = 1e3      from (0:inf);     // scale of the current-carrying nodes
 
@@ -226,7 +229,8 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
         // ---------------------------------------------------------------------
         // Amplitude loop
         // ---------------------------------------------------------------------
-        // The pair is in quadrature, so its envelope needs no peak hold.
+        // The two section outputs are in quadrature, so their envelope needs no
+        // peak hold.
         I(iref, vss)   <+ V(iref, vss) / r_iref;
         iset     = amp_set * V(iref, vss) / (r_iref * iref_nom);
         envelope = sqrt(a_x * a_x + b_x * b_x + 1e-24);

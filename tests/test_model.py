@@ -181,3 +181,17 @@ def test_model_transient_follows_the_section_equations(tmp_path):
         expected.append(model.zero_phase_hz(f, h_a * h_b))
     measured = model.model_frequencies(tmp_path / "run", osdi, [(fitted, 5), (fitted, 40)])
     assert measured == pytest.approx(expected, rel=0.002)
+
+
+def test_run_at_code_takes_the_model_code(tmp_path, monkeypatch):
+    from kaza_quad import decks
+    from kaza_quad.osc import OSC_DECK
+    runs = []
+    monkeypatch.setattr(model, "model_search", lambda folder, header, netlist: (31, {}, [], None))
+    monkeypatch.setattr(decks, "run_spice", lambda deck, folder: runs.append((deck, folder)) or {"idd_ma": 0.7})
+    code, printed = decks.run_at_code(OSC_DECK, tmp_path, "header.spice", "cells.spice")
+    assert (code, printed) == (31, {"idd_ma": 0.7})
+    deck, folder = runs[0]
+    assert folder == tmp_path / "osc"
+    assert ".param code = 31" in deck.splitlines()
+    assert ".temp 27" not in deck
