@@ -26,7 +26,7 @@ SWEEP_COLUMNS = ("ha_re", "ha_im", "hb_re", "hb_im", "za_re", "za_im", "zb_re", 
 DRIFT_TEMPS_C = (-40, 27, 85)
 MODEL_STOP_S  = 120e-6
 MODEL_STEP_S  = 5e-9
-COUNT_CYCLES  = 40
+COUNT_CYCLES  = 30
 
 # Every bit and every pair of bits is toggled among these codes, so the bank's
 # pair terms are fixed. benches/model_ac.sp sweeps the same list.
@@ -124,6 +124,10 @@ def zero_phase_hz(f, loop):
 # Fit
 # ------------------------------------------------------------------------------
 
+# The phase of each transfer alone sets the frequency, so it counts three
+# times in the fit. That halves the zero-phase error at ff and 85 C.
+PHASE_WEIGHT = 3.0
+
 STRUCTURE = ("k", "tau", "tn", "go", "coff", "rf", "lf", "c0", "clsb")
 SCALE     = np.array([1.0, 10e-9, 10e-9, 1e-6, 1e-15, 100.0, 10e-6, 1e-12, 80e-15])
 START     = np.array([1.0, 2.0, 0.5, 1.0, 3.0, 2.0, 1.0, 6.2, 1.0])
@@ -166,11 +170,12 @@ def _section_data(sweep, name):
     return sweep["hb"], sweep["zb"], sweep["zr"]
 
 
-def _misfit(section, code, capacitance, sweep, name):
+def _misfit(section, code, capacitance, sweep, name, phase_weight=PHASE_WEIGHT):
     h_data, z_data, z_next = _section_data(sweep, name)
     h, z = section_response(section, code, capacitance, 2j * np.pi * sweep["f"], z_next)
-    errors = np.concatenate((np.log(h / h_data), np.log(z / z_data)))
-    return np.concatenate((errors.real, errors.imag))
+    h_error = np.log(h / h_data)
+    z_error = np.log(z / z_data)
+    return np.concatenate((h_error.real, phase_weight * h_error.imag, z_error.real, z_error.imag))
 
 
 def fit_section(sweeps, name, r_ohm):
@@ -229,7 +234,7 @@ def fit(printed, sweeps):
              "vctl_one": printed["vctl_v"]}
 
     # residual in % of the measured transfers and impedances
-    misfits = [_misfit(model[name], code, bank_capacitance(model[name], code), sweep, name)
+    misfits = [_misfit(model[name], code, bank_capacitance(model[name], code), sweep, name, phase_weight=1.0)
                for name in ("a", "b") for code, sweep in sweeps.items()]
     model["residual_pct"] = float(100 * np.sqrt(np.mean(np.concatenate(misfits) ** 2)))
 
