@@ -72,6 +72,7 @@ layout:
 
 model: $(STAMP)
 	signoff sim $(CONFIG) model_fit --corner $(CORNER)
+	@cat build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
 
 # ------------------------------------------------------------------------------
 # Parts not built yet

@@ -429,10 +429,9 @@ def fit_bench(folder, header, netlist):
     compile_model(folder / "osdi")
     (folder / "model_params.json").write_text(json.dumps({condition_key(TRIM_TEMP_C, TRIM_VDD_V): model},
                                                          indent=2, sort_keys=True) + "\n")
-    figures = {f"{section}_{key}": value for section in ("a", "b") for key, value in model[section].items()}
-    figures["vctl_one"] = model["vctl_one"]
-    figures["fit_residual_pct"] = model["residual_pct"]
-    figures["fit_zero_phase_pct"] = model["zero_phase_error_pct"]
+    figures = {"fit_residual_pct": model["residual_pct"], "fit_zero_phase_pct": model["zero_phase_error_pct"],
+               "vctl_one": model["vctl_one"]}
+    figures.update({f"{section}_{key}": value for section in ("a", "b") for key, value in model[section].items()})
     return figures
 
 
