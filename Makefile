@@ -75,13 +75,16 @@ model: $(STAMP)
 	@cat build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Datasheet
 # ------------------------------------------------------------------------------
-# Each stops with an error, so nothing reads a missing result as a pass.
+# Reads the last sign-off run. RUN names another build folder, for example
+# make datasheet RUN=build/ci-signoff-sample DATASHEET_DIR=/tmp/datasheet
 
-datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+RUN           ?= build/signoff
+DATASHEET_DIR ?= doc
+
+datasheet: $(STAMP)
+	$(PYTHON) -m kaza_quad.datasheet --build $(RUN) --out $(DATASHEET_DIR)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
