@@ -114,6 +114,13 @@ def test_garbled_sweep_fails(name):
         model.load_sweep(CASES / name)
 
 
+def test_deck_sweeps_the_fit_codes():
+    loops = [line.split()[2:] for line in model.FIT_DECK.read_text().splitlines()
+             if line.strip().startswith("foreach code")]
+    assert len(loops) == 1
+    assert tuple(int(code) for code in loops[0]) == model.FIT_CODES
+
+
 def test_missing_figures_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run_spice", lambda deck, folder: {"vctl_v": 0.55})
     with pytest.raises(FitError):
