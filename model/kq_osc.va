@@ -106,6 +106,7 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
     parameter real vctl_one = 0.55     from (0:inf);     // vctl at unity loop gain
     parameter real gain_pre = 1.035    from [0:inf);     // loop gain preset while en is low
     parameter real r_hold   = 1e3      from (0:inf);
+    parameter real gain_max = 2        from (0:inf);     // vctl clamp, as a loop gain
     parameter real out_gain = 5        from (0:inf);     // xo over x+
     parameter real c_kick   = 100e-15  from [0:inf);     // enable edge into section A
     parameter real idd_on   = 0.73e-3  from [0:inf);     // supply current while enabled, tt
@@ -114,7 +115,7 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
 
     real vsup, on, bit0, bit1, bit2, bit3, bit4, bit5, code;
     real a_c, b_c, a_cp, b_cp;
-    real a_iz, b_iz, gain, a_x, b_x, envelope, iset, error;
+    real a_iz, b_iz, gain, a_x, b_x, envelope, iset, error, over, under;
 
     analog begin
 
@@ -238,6 +239,14 @@ module kq_osc(iref, en, code5, code4, code3, code2, code1, code0, iout, qout, vd
         I(vint, vss)   <+ ddt(c_int * V(vint, vss)) - on * gm_ota * error
                           + (1 - on) * (V(vint, vss) - gain_pre * vctl_one) / r_hold;
         I(vctl, vss)   <+ (V(vctl, vss) - V(vint, vss) - on * r_zero * gm_ota * error) / r_unit;
+
+        // Soft clamps hold vint between 0 and gain_max times vctl_one. Without
+        // them the integrator has no operating point while en is high and the
+        // loop is silent.
+        over = V(vint, vss) - gain_max * vctl_one;
+        under = -V(vint, vss);
+        I(vint, vss)   <+ (max(over, 0) + v_smooth * ln(1 + exp(-abs(over) / v_smooth))
+                           - max(under, 0) - v_smooth * ln(1 + exp(-abs(under) / v_smooth))) / r_hold;
 
         // ---------------------------------------------------------------------
         // Outputs and supply

@@ -8,6 +8,7 @@ import pytest
 from conftest import CASES
 from kaza_quad import model
 from kaza_quad.decks import DeckError
+from kaza_quad.measure import load_columns
 from kaza_quad.model import FitError
 
 # ------------------------------------------------------------------------------
@@ -202,3 +203,19 @@ def test_run_at_code_takes_the_model_code(tmp_path, monkeypatch):
     assert folder == tmp_path / "osc"
     assert ".param code = 31" in deck.splitlines()
     assert ".temp 27" not in deck
+
+
+@pytest.mark.parametrize("enable, oscillates", [("pwl(0 0 1u 0 1.001u 1.2)", True), ("dc 0", False),
+                                                ("dc 1.2", False)])
+def test_model_starts_only_from_the_enable_edge(tmp_path, enable, oscillates):
+    fitted = {"a": SECTION_A, "b": SECTION_B, "vctl_one": 0.55}
+    osdi = model.compile_model(tmp_path / "osdi")
+    deck = model.model_deck(osdi, [(fitted, 25)]).replace("pwl(0 0 1u 0 1.001u 1.2)", enable)
+    model.run_spice(deck, tmp_path / "run")
+    trace = load_columns(tmp_path / "run" / "model_tran.dat", {"time": "t", "iout0": "iout"})
+    late = trace["t"] > 60e-6
+    peak = np.max(np.abs(trace["iout"][late]))
+    if oscillates:
+        assert peak == pytest.approx(50e-6, rel=0.03)
+    else:
+        assert peak < 1e-9
