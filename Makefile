@@ -75,6 +75,16 @@ layout:
 	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# Block simulations of the corner's process at 27 C and 1.2 V, the fit and the
+# OpenVAF compile, in build/signoff/kaza_quad.sim.model_fit.
+
+model: $(STAMP)
+	signoff sim $(CONFIG) model_fit --corner $(CORNER)
+	@cat build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
+
+# ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 # Reads the last sign-off run. RUN names another build folder, for example
@@ -85,15 +95,6 @@ DATASHEET_DIR ?= doc
 
 datasheet: $(STAMP)
 	$(PYTHON) -m kaza_quad.datasheet --build $(RUN) --out $(DATASHEET_DIR)
-
-# ------------------------------------------------------------------------------
-# Parts not built yet
-# ------------------------------------------------------------------------------
-# Each stops with an error, so nothing reads a missing result as a pass.
-
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
