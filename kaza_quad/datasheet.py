@@ -33,10 +33,7 @@ CTRL_RTL         = "rtl/kq_ctrl.sv"
 GENERATOR        = "make datasheet (python3 -m kaza_quad.datasheet)"
 PLOT_CORNER      = "tt"
 
-# kq_ctrl register, checked against the RTL once it exists
-READY_CYCLES     = 4096
 RESET_EN         = 0
-RESET_CODE       = 25
 
 SPECTRUM_SPAN_S  = 20e-6
 MIN_SPECTRUM_S   = 10e-6
@@ -964,20 +961,18 @@ class Datasheet:
 
     def control(self):
         rtl = self.root / CTRL_RTL
-        if rtl.is_file():
-            text = read_text(rtl, "kq_ctrl RTL")
-            match = re.search(r"\bREADY_CYCLES\s*=\s*(?:\d+'[dD])?(\d+)", text)
+        text = read_text(rtl, "kq_ctrl RTL")
+        values = {}
+        for name in ("READY_CYCLES", "RESET_CODE"):
+            match = re.search(rf"\b{name}\s*=\s*(?:\d+'[dD])?(\d+)", text)
             if not match:
-                raise DatasheetError(f"{rtl}: no READY_CYCLES parameter")
-            if int(match.group(1)) != READY_CYCLES:
-                raise DatasheetError(f"{rtl}: READY_CYCLES is {match.group(1)}, the datasheet gives {READY_CYCLES}")
-            match = re.search(r"\bRESET_CODE\s*=\s*(?:\d+'[dD])?(\d+)", text)
-            if match and int(match.group(1)) != RESET_CODE:
-                raise DatasheetError(f"{rtl}: RESET_CODE is {match.group(1)}, the datasheet gives {RESET_CODE}")
-        ready_us = READY_CYCLES / REFERENCE_CLOCK_HZ * 1e6
+                raise DatasheetError(f"{rtl}: no {name} parameter")
+            values[name] = int(match.group(1))
+        ready_cycles, reset_code = values["READY_CYCLES"], values["RESET_CODE"]
+        ready_us = ready_cycles / REFERENCE_CLOCK_HZ * 1e6
         registers = [
             ["en", "register", "1", str(RESET_EN), "runs the oscillator when high"],
-            ["code[5:0]", "register", "6", str(RESET_CODE), "trim code of both sections"],
+            ["code[5:0]", "register", "6", str(reset_code), "trim code of both sections"],
             ["wr", "input", "1", "", "write strobe, loads en and code on the rising clock edge"],
             ["rst_n", "input", "1", "", "asynchronous reset, active low, released on the clock"],
             ["ready", "output", "1", "0", "high once the amplitude has settled after an enable"],
@@ -991,7 +986,7 @@ class Datasheet:
             "",
             table(["Signal", "Kind", "Bits", "Reset", "Function"], registers),
             "",
-            f"ready rises {READY_CYCLES} reference-clock cycles after the write that enables the macro, which is "
+            f"ready rises {ready_cycles} reference-clock cycles after the write that enables the macro, which is "
             f"{ready_us:.1f} us at the highest reference clock of {REFERENCE_CLOCK_HZ / 1e6:g} MHz. It drops on the "
             "write that disables the macro, and its count restarts when a write changes the code while the macro "
             "is enabled, because the amplitude settles again. A write that changes nothing leaves ready alone.",

@@ -12,6 +12,7 @@ from conftest import read_case, synthesize, write_dat
 from kaza_quad import datasheet
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
+RTL = Path(__file__).parent.parent / "rtl" / "kq_ctrl.sv"
 
 
 # ------------------------------------------------------------------------------
@@ -36,6 +37,8 @@ def project(tmp_path):
     shutil.copytree(CASES, root, ignore=shutil.ignore_patterns("*.csv"))
     shutil.copytree(CASES / "run", root / "run", dirs_exist_ok=True)
     write_osc(root / "run" / "kaza_quad" / "spec" / "osc" / "tt" / "osc" / "osc.dat")
+    (root / "rtl").mkdir()
+    shutil.copy(RTL, root / "rtl")
     (root / "doc").mkdir()
     (root / "doc" / "kq_core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     return root
@@ -269,3 +272,18 @@ def test_short_record_has_no_spectrum():
     t = np.linspace(0, 5e-6, 2000)
     with pytest.raises(datasheet.DatasheetError, match="settled output needed"):
         datasheet.spectrum(t, np.sin(2 * np.pi * 1e6 * t))
+
+
+def test_register_values_come_from_the_rtl(project):
+    rtl = project / "rtl" / "kq_ctrl.sv"
+    rtl.write_text(rtl.read_text().replace("6'd25", "6'd31").replace("4096", "2048"))
+    assert generate(project) == 0
+    text = (project / "out" / "datasheet.md").read_text()
+    assert "ready rises 2048 reference-clock cycles" in text
+    assert "| code[5:0] | register | 6 | 31 |" in text
+
+
+def test_rtl_without_its_ready_count_fails(project):
+    rtl = project / "rtl" / "kq_ctrl.sv"
+    rtl.write_text(rtl.read_text().replace("READY_CYCLES", "SETTLE_CYCLES"))
+    assert generate(project) == 1
