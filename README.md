@@ -88,21 +88,37 @@ make sim CORNER=tt      # the whole oscillator at transistor level
 make check              # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets are `make trim CORNER=ss` (production trim at that process corner), `make section`, `make loops`, `make agc` (amplitude-loop margin), `make layout` (section 6), `make results` (every bench at every corner, then the table of section 3) and `make gmid` (the gm/ID tables in doc/gmid). `make model` and `make datasheet` stop with an error because those parts are not built yet. .ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off.
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make trim CORNER=ss` | production trim at that process corner: model fit and code search at 27 C and 1.2 V, transistor transients at the code and its neighbours |
+| `make model CORNER=ss` | block simulations of that corner's extracted core at 27 C and 1.2 V, the fit, the OpenVAF compile into build/, and every fitted parameter with the fit's residual |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run in build/signoff (RUN=folder takes another) |
+| `make logic`, `make flow` | kq_ctrl's Icarus testbench and reset test, and kq_ctrl through the stock OpenROAD flow into build/flow |
+| `make section`, `make loops`, `make agc` | one bench at CORNER |
+| `make layout` | the core's GDS and picture (section 6) |
+| `make results` | every bench at every corner, then the table of section 3 |
+| `make gmid` | the gm/ID tables in doc/gmid |
+
+.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own as well: every N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Both are rules of the kit's KLayout decks that signoff's drc check runs on every drawn layout, the main deck for the wide-line spacing and the maximal deck for LU.a to LU.c. The project writes no check that signoff makes, so no such script exists, and the drc check of signoff/kq_core.toml is what covers both rules on the core.
 
 ## 5 Benches
 
-The benches are listed below. Each is a plain ngspice deck under benches/, and the four command benches (osc, agc, trim, powerup) drive their decks from Python in kaza_quad/.
+The benches are listed below. Each is a plain ngspice deck under benches/, and the command benches (osc, agc, trim, powerup, model, logic, flow) drive their decks or tools from Python in kaza_quad/. The osc, agc, powerup and trim benches take their code from a binary search on the model, fitted at 27 C and 1.2 V on the corner's process.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| osc | trim code found at 27 C and 1.2 V, then the whole macro at the corner from en low, enabled for 65 us, disabled for 5 us and enabled again | amplitude, match, THD with its second and third harmonic, output DC, start-up, overshoot, settling to 1 %, envelope ripple, supply current, I-to-Q angle, printed only for a sustained oscillation |
+| osc | the whole macro at the corner with kq_ctrl under Icarus (d_cosim), which writes en and the code at 1 us, disables at 66 us and enables again at 71 us | amplitude, match, THD with its second and third harmonic, output DC, start-up, overshoot, settling to 1 %, envelope ripple, supply current, I-to-Q angle, printed only for a sustained oscillation, and ready after the second enable less the settling to 1 % |
 | section_ac | kq_core with the loop broken, code and vctl searched for zero phase and unity gain, 20 mismatch samples | I-to-Q angle and amplitude match, parasitic pull at codes 0 and 63, FVF input impedance of both sections at 1 MHz |
 | loops | FVF loops and the vref buffer broken at a gate node | worst phase margin |
 | agc | as osc, with a five-tone voltage probe between the OTA output and vctl | amplitude-loop crossover and phase margin |
-| trim | coarse code on section AC, then transients at the code and its neighbours, counted against a 48 MHz reference clock | trimmed and untrimmed frequency error |
+| trim | code from the model, then transients at the code and its neighbours, counted against a 48 MHz reference clock | trimmed and untrimmed (reset code 25) frequency error, codes between the model's code and the best |
+| model | the fit at 27 C and 1.2 V and the code search on the model, a fit at the corner's own conditions, the model and one whole-macro transistor transient at that code, fits at -40 and 85 C | model against transistors, drift over temperature at the trimmed code (model), fit residual |
+| logic | rtl/kq_ctrl_tb.sv and rtl/kq_ctrl_reset_tb.sv in Icarus, no corner | failed checks, outputs unknown after reset |
+| flow | flow/run_flow.sh, ORFS on kq_ctrl at 48 MHz, slow and fast Liberty, 5 % derate, no corner | worst setup and hold slack, routing, DRC and antenna violations |
 | section_hd | one kq_allpass open loop, driven with 10 uA peak at 1 MHz, x+ and x- into replica inputs, at the corner's code and unity-gain vctl | second and third harmonic at z, x+, x- and xo, output DC, pair modulation (no row) |
 | powerup | vdd ramped from 0 in 10 us with en already high from a held logic supply, at the corner's trim code | start-up from the end of the ramp |
 | core_ac | kq_core alone (signoff/kq_core.toml), loop broken, code and vctl searched as in section_ac, bias from a PMOS diode, vref through 300 Ohm, vctl through 10 kOhm | I-to-Q angle of the core alone |

@@ -274,3 +274,52 @@ The five-transistor core holds the 60 degree row at tt by 2.4 degrees. Its gm is
 The first whole sign-off run on the extracted core read an I-to-Q amplitude match under mismatch of up to 2.42 % at tt, 3.38 % at ss and 2.64 % at ff (section_ac, 20 fixed-seed samples each), against the specification's 3 % and the schematic core's 1.68, 2.40 and 2.04 % (entry 12). One value of 60 lies outside, and sample 4 is the worst or near it at every corner (2.42, 3.38 and 2.50 %), so one draw of the device mismatch decides the row. The drawn core splits the pair loads, their output copies and the NMOS diodes into single fingers, each an instance of its own with its own draw. The total area per device is unchanged, so the sigma of each copy ratio is the same, but the draws are new, and the schematic figures had about 20 % of margin only. Entry 12 put the cause in the VT mismatch of those copies, and its attempts showed that four times their area costs about 9 % of f0 and 2.4 dB of THD at tt. The row stands in signoff/pending. Larger copies with the fixed C lowered to keep the trim centred, or a lower gm/ID in the copies, are the next attempts.
 
 The same run found the powerup bench at tt without a figure. After the ramp the envelope starts late, overshoots by about 22 % near 45 us and still moved by 5 % between 50 and 100 us, so the steady check failed although the start-up itself took about 25 us. The record now runs 140 us past the ramp.
+
+## 21 Model fit
+
+model/kq_osc.va is fitted to benches/model_ac.sp, which simulates kq_core with the loop broken at a_in, bisects vctl for unity loop gain at the zero-phase frequency of code 25 and then sweeps 300 kHz to 3 MHz at 32 codes. Each sweep gives section A's transfer, section B's transfer and the input impedances. kaza_quad/model.py fits each section as R, C(code) from the input to the FVF inputs (rf in series with lf), a first-order n mirror pole, the pair pole, the current gain, the output conductance at the next input and a grounded capacitance per open bank unit, with a small Levenberg-Marquardt solver in numpy.
+
+The first cuts took the bank as linear in the code and missed. All figures below are on the tt data of `signoff sim signoff/kaza_quad.toml model_fit --corner tt` (extracted core).
+
+| Attempt | Bank model | Broken-loop zero-phase error |
+|---|---|---|
+| 1 | C0 + Clsb code, 8 codes | -1.17 to +0.42 % |
+| 2 | as 1, loop phase weighted near 1 MHz | -0.88 to +0.59 % |
+| 3 | C free at each code | within 0.1 % |
+| 4 | six bit weights, 13 codes | -0.86 to +0.82 % |
+| 5 | bit weights and one term for each pair of bits with exactly one on, 64 codes | 0.04 % peak |
+
+The pair terms are the coupling between the bottom-plate nets of two weights, which joins C while one of the two is open. Adjacent weights couple most (bits 4 and 5 about 60 fF, 3 and 4 35 fF, 2 and 3 31 fF). The model keeps the structure fit with C linear in the code, then fits C alone at each code, then C(code) on the 22 bit and pair terms. Separate FVF impedances at p and n gave a negative inductance in section B and a free grounded input capacitance went negative, so both were dropped. The phase of each transfer is weighted three times, which brought the worst zero-phase error of the ff fit at 85 C and 1.32 V from 0.255 to 0.112 %.
+
+The first model bench run at tt read 0.52 % between the model (1.00000 MHz at code 24) and the transistors (1.00524 MHz), the same gap that the old AC trim search showed at every corner. The block simulation had loaded the spare outputs a_xn and b_xp with 20 kOhm, as section_ac.sp still does. With the real kq_peak and its replica on those outputs, as kq_top connects them, the zero-phase frequency rose by 0.59 %. A 10 uA drive at 1 MHz moved the loop phase by only 0.2 degrees, so the large signal was not the cause. benches/model_ac.sp now loads the spare outputs with the detectors, and section_ac.sp and core_ac.sp keep the 20 kOhm stand-ins, which can put their searched code one step from the closed macro's.
+
+The model's amplitude loop is set by hand, not fitted: an integrator on the error between the envelope sqrt(a_x^2 + b_x^2) and the set point, and one gain V(vctl)/vctl_one on both sections, where vctl_one is the fitted unity-gain vctl. A preset of 1.035 vctl_one with gm_ota 2.5 uA/V, c_int 2 pF and r_zero 2 MOhm settles within 1 uA of 50 uA about 12 us after enable with a 30 % overshoot. The preset is a gain, because vctl_one moves from 0.507 V at -40 C to 0.626 V at 85 C. With en held high from t = 0 the integrator had no operating point and the run stopped with 'timestep too small', so vint has soft clamps that carry no current in normal operation. The model then starts only from the enable edge. The model's frequency does not depend on these values, and its I-to-Q angle (89.1 degrees at tt) is not fitted against the macro's.
+
+The model's count ran out of cycles at ss for codes above 55 (below 0.68 MHz) and now takes 30 cycles, 0.07 % resolution against the 48 MHz reference.
+
+## 22 Trim on the model
+
+The trim, osc, agc and powerup benches take their code from a binary search on the model, fitted at 27 C and 1.2 V on the corner's process. The trim then runs the transistors at that code and its neighbours and steps on while the error keeps its sign. The reset code is now 25, the typical trim code on the extracted core (28 before), so the untrimmed figure at tt is the trimmed one.
+
+| Corner | Model code | Best transistor code | Trimmed error | Untrimmed error (code 25) | Transients | Run time |
+|---|---|---|---|---|---|---|
+| tt | 25 | 25 | -0.312 % | -0.312 % | 3 | 5.3 min |
+| ss | 8 | 8 | -0.518 % | -14.97 % | 4 | 5.9 min |
+| ff | 50 | 50 | -0.415 % | +18.52 % | 4 | 5.5 min |
+
+These come from `signoff sim signoff/kaza_quad.toml trim --corner X`, one corner at a time, on the extracted core. The model against the transistors at the trimmed code and the corner's own temperature and supply (`signoff sim signoff/kaza_quad.toml model --corner X`) reads 0.035 % (tt), 0.141 % (ss) and 0.306 % (ff), and the model's drift over -40 to 85 C at the trimmed code 1.48, 1.61 and 1.41 %.
+
+## 23 kq_ctrl and its place in the whole-macro bench
+
+rtl/kq_ctrl.sv holds en and code[5:0] in a register written by wr, resets to en 0 and code 25 (rst_n asserted asynchronously, released through a two-flop synchroniser) and raises ready on the 4096th reference clock edge after the write that enables, 85.3 us at 48 MHz. The count covers the worst settling to 1 % seen, 78 us at the ff, 85 C, 1.14 V crossing (entry 18). A write that changes the code while enabled restarts the count, because the amplitude resettles. rtl/kq_ctrl_tb.sv checks 26 cases against a behavioural macro whose settled flag rises 78 us after each enable or code change, and every clock edge checks that ready is never high before settled. Eight mutations of a copy of kq_ctrl (count one short or long, no restart on a new code, no drop at disable, restart on every write, reset code 28, a one-flop synchroniser, ready not reset) were each caught by the testbench or the reset test. Icarus 13's $isunknown() returned true on known vectors in this testbench, so the X checks use the reduction XOR compared with 1'bx.
+
+In benches/osc.sp kq_ctrl runs under Icarus through d_cosim. Its write bus comes from PWL sources through 200 Ohm and 20 fF into adc_bridges, and en, code and ready leave through dac_bridges and 200 Ohm into the kit's sg13g2_buf_1 cells. Three failures were met on the way.
+- With separate bridge thresholds at 0.3 and 0.7 vdd, an input between them read as x, and Verilog took 0 to x and x to 1 as two rising edges, so the count ran at twice the clock. One threshold at vdd/2 fixed it.
+- A 48 MHz pulse source with 1 ns edges through 200 Ohm into an adc_bridge made ngspice cut its step at every clock edge. A hand run reached 4.4 us of the 181 us record in 90 s, and the signoff run ran out of its 25 minutes. The clock is now an XSPICE d_osc in the event domain, which reaches only kq_ctrl. This stands in signoff/pending as a skipped item.
+- Icarus printed 'time reversal' where an output changed inside an analog step longer than the d_cosim delay, and the deck runner voids such a run. The d_cosim delay is now 10 ns, the transient's largest step, so en, code and ready leave 10 ns after the clock edge.
+
+At tt (`signoff sim signoff/kaza_quad.toml osc --corner tt`) ready rose 85.333 us after the second enable and 62.89 us after the envelope settled to 1 %, and the bench took 303 s against 241 s before.
+
+## 24 kq_ctrl through the stock flow
+
+flow/run_flow.sh runs ORFS's stock flow on kq_ctrl into build/flow with the slow and fast Liberty corners, a 5 % derate in the SDC, a 0.1 ns hold margin, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, track pitches of 0.48 and 0.42 um on Metal1 to Metal5 and a FastRoute layer adjustment of 0.3, at 20.833 ns. The stock report gives only the setup figure, so flow/final_slack.tcl writes the worst setup and hold slack of each corner. Synthesis gives 22 flops. `signoff sim signoff/kaza_quad.toml flow` reads 15.317 ns of setup slack (slow, the 4 ns port budgets bind), 0.100 ns of hold slack (fast, the repair target) and no routing, antenna, slew, fanout, capacitance or DRC violation, in about 67 s. The kit's KLayout deck also flags 15 density and coverage rules over the 115 um block. They are judged on the whole chip after fill, so the bench prints them as density_rules and leaves them out of violations.
