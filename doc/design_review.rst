@@ -65,7 +65,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - A model fitted at the corner's temperature misplaces the code, and a search whose error keeps its sign over three codes has no minimum in its window.
      - medium
      - Search at 27 C and 1.2 V, step on one code at a time until the sign changes, no figure at code 0 or 63 without a change.
-     - trim at every corner, tests/test_trim.py on a table whose crossing lies outside the first window.
+     - trim at every corner, which fits the model at 27 C and 1.2 V on the corner's process, searches the code on it and prints model_code_offset (0 at tt, ss and ff in the runs of design notes, entry 22); tests/test_trim.py on a table whose crossing lies outside the first window; tests/test_model.py on a made-up section and a monotonic table.
    * - R11
      - A 20 kHz envelope oscillation of 10 % peak to peak reads below 1 % in a 10 us window centred on a crest, so agc_stability passes an unstable amplitude loop.
      - medium
@@ -75,7 +75,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - ready is a fixed count of a reference clock whose frequency is never stated, so a faster clock raises ready before the amplitude settles.
      - medium
      - kq_ctrl must size its count for the worst settling time at its highest accepted clock, and the whole-macro bench must check ready against the settled envelope.
-     - Not yet built: kq_ctrl does not exist; the rule stands in signoff/pending with the settling times measured so far (envelope within 1 % of its final value up to 46 us after enable at ff, 62 us at the ff, 85 C, 1.14 V crossing; design notes, entry 13).
+     - kq_ctrl raises ready 4096 cycles after the enabling write, 85.3 us at its highest reference clock of 48 MHz, against 22 to 35 us of settling to 1 % at the three corners on the extracted core and 78 us at the ff, 85 C, 1.14 V crossing (design notes, entries 18 and 23). rtl/kq_ctrl_tb.sv checks ready against a macro that settles 78 us after each enable or code change (logic bench, row logic_bench), and osc prints ready after the second enable less its settling to 1 %, held at zero or more at every corner by the project's row ready_margin (62.9 us at tt).
    * - R13
      - THD at ss and ff is led by the second harmonic, the pair runs at about twice the planned modulation at ss, and section B's DC is out of balance with XMPc short of headroom under vref.
      - high

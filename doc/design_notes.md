@@ -323,3 +323,7 @@ At tt (`signoff sim signoff/kaza_quad.toml osc --corner tt`) ready rose 85.333 u
 ## 24 kq_ctrl through the stock flow
 
 flow/run_flow.sh runs ORFS's stock flow on kq_ctrl into build/flow with the slow and fast Liberty corners, a 5 % derate in the SDC, a 0.1 ns hold margin, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, track pitches of 0.48 and 0.42 um on Metal1 to Metal5 and a FastRoute layer adjustment of 0.3, at 20.833 ns. The stock report gives only the setup figure, so flow/final_slack.tcl writes the worst setup and hold slack of each corner. Synthesis gives 22 flops. `signoff sim signoff/kaza_quad.toml flow` reads 15.317 ns of setup slack (slow, the 4 ns port budgets bind), 0.100 ns of hold slack (fast, the repair target) and no routing, antenna, slew, fanout, capacitance or DRC violation, in about 67 s. The kit's KLayout deck also flags 15 density and coverage rules over the 115 um block. They are judged on the whole chip after fill, so the bench prints them as density_rules and leaves them out of violations.
+
+## 25 Second circuit fault
+
+tests/faults/code_bus_reversed.patch hands the code bus to the core in reverse bit order in kq_top. The model's block simulations run kq_core alone and do not see it, while the whole macro's transistors run at the reversed code. One run of the model bench at tt on a copy with the patch applied (`signoff sim signoff/kaza_quad.toml model --corner tt`) searched code 25 on the model (0.99723 MHz), and the transistors, running at code 38, gave 0.90396 MHz, so model.freq_agreement_pct read 10.32 % against 2 %. temp_drift_pct (1.48 %) and the fit did not move. A code whose bits read the same in both orders (0, 12, 18, 30, 33, 45, 51 or 63) would hide the slip, and none of the three corners trims to one.
