@@ -17,7 +17,7 @@ CORNERS = ("tt", "ss", "ff")
 # Row, figure, bench, and which side is worse
 ROWS = (
     ("freq_trimmed",       "trimmed frequency error",             "trim",       "abs"),
-    ("freq_untrimmed",     "untrimmed frequency error (code 28)", "trim",       "abs"),
+    ("freq_untrimmed",     "untrimmed frequency error (reset code 25)", "trim", "abs"),
     ("iq_phase",           "I-to-Q angle, 20 mismatch samples",   "section_ac", "dev90"),
     ("amp_match_mismatch", "amplitude match, 20 mismatch samples", "section_ac", "max"),
     ("function",           "I-to-Q angle, whole macro",           "osc",        "dev90"),
@@ -35,6 +35,14 @@ ROWS = (
     ("fvf_input_resistance", "FVF input impedance at 1 MHz, 20 mismatch samples", "section_ac", "max"),
     ("core_iq_phase",      "I-to-Q angle, core alone",            "core_ac",    "dev90"),
     ("agc_margin",         "amplitude-loop phase margin",         "agc",        "min"),
+    ("ready_margin",       "ready after settling to 1 %",         "osc",        "min"),
+    ("model_agreement",    "model against transistors, trimmed code", "model",  "max"),
+    ("temp_drift",         "drift over -40 to 85 C, code fixed",  "model",      "max"),
+    ("logic_bench",        "kq_ctrl testbench, failed checks",    "logic",      "max"),
+    ("logic_reset",        "kq_ctrl reset test, unknown outputs", "logic",      "max"),
+    ("flow_setup_slack",   "kq_ctrl setup slack, slow and fast",  "flow",       "min"),
+    ("flow_hold_slack",    "kq_ctrl hold slack, slow and fast",   "flow",       "min"),
+    ("flow_violations",    "kq_ctrl routing, DRC and antenna violations", "flow", "max"),
 )
 
 WORSE = {
@@ -78,6 +86,17 @@ NETLIST_LABELS = {"layout": "extracted"}
 CORE_EXTRACTED = "extracted core, other blocks schematic"
 CORE_BENCHES = {"osc", "section_ac", "agc", "trim", "powerup"}  # loops runs copies of devices, not the core
 
+# Rows whose figure comes from the model, the RTL or the routed logic
+ROW_SOURCES = {
+    "model_agreement": "model against extracted core, other blocks schematic",
+    "temp_drift":      "model",
+    "logic_bench":     "RTL in Icarus",
+    "logic_reset":     "RTL in Icarus",
+    "flow_setup_slack": "routed kq_ctrl",
+    "flow_hold_slack": "routed kq_ctrl",
+    "flow_violations": "routed kq_ctrl",
+}
+
 
 def table(found, core_extracted=False):
     lines = [
@@ -93,8 +112,8 @@ def table(found, core_extracted=False):
                 cells.append("not run")
                 continue
             value, unit, netlist = max(entries, key=lambda entry: WORSE[worse](entry[0]))
-            source = NETLIST_LABELS.get(netlist, netlist)
-            if core_extracted and netlist == "schematic" and bench in CORE_BENCHES:
+            source = ROW_SOURCES.get(row) or NETLIST_LABELS.get(netlist, netlist)
+            if row not in ROW_SOURCES and core_extracted and netlist == "schematic" and bench in CORE_BENCHES:
                 source = CORE_EXTRACTED
             cells.append(f"{value:.4g} ({source})")
         lines.append(f"| {row} | {label} | " + " | ".join(cells) + f" | {unit} | {bench} |")

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 def _readme(tmp_path):
     path = tmp_path / "README.md"
-    path.write_text(f"# x\n\n{results.BEGIN}\nold\n{results.END}\n\ntail\n")
+    path.write_text(f"# x\n\n{results.BEGIN}\nprevious table\n{results.END}\n\ntail\n")
     return path
 
 
@@ -19,7 +19,7 @@ def test_worst_sample_is_taken(tmp_path):
     readme = _readme(tmp_path)
     assert results.main([str(readme), str(CASES / "values_osc.csv")]) == 0
     text = readme.read_text()
-    assert "old" not in text and text.endswith("tail\n")
+    assert "previous table" not in text and text.endswith("tail\n")
     line = next(line for line in text.splitlines() if line.startswith("| iq_phase "))
     assert "88.9 (schematic)" in line
     line = next(line for line in text.splitlines() if line.startswith("| agc_margin "))
