@@ -41,7 +41,7 @@ def test_missing_and_garbled_values_fail(tmp_path):
     readme = _readme(tmp_path)
     assert results.main([str(readme), str(tmp_path / "missing.csv")]) != 0
     assert results.main([str(readme), str(CASES / "values_garbled.csv")]) != 0
-    assert "old" in readme.read_text()
+    assert "previous table" in readme.read_text()
 
 
 def test_readme_without_block_fails(tmp_path):
