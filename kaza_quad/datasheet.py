@@ -56,6 +56,9 @@ UNIT_SUFFIXES = {
 
 # Benches whose figures do not come from a transistor netlist
 BENCH_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed gate netlist"}
+
+# The agreement compares the model with the whole macro's transistors
+FIGURE_SOURCES = {"model.freq_agreement_pct": "model against extracted core, other blocks schematic"}
 CORE_EXTRACTED = "extracted core, other blocks schematic"
 EXTRACTED_CELL = re.compile(r"^\*\s*\S+, extracted\b", re.M)
 TRIM_LINE = re.compile(r"^trim: code\s+(\d+), ([0-9.]+) MHz, error ([-+0-9.]+) %\s*$", re.M)
@@ -453,7 +456,7 @@ def judge(config, row):
             cell.value = worst.value
             cell.unit = worst.unit or cell.unit
             cell.samples = len(records)
-            cell.source = source_of(config, bench, corner, worst.netlist)
+            cell.source = FIGURE_SOURCES.get(row["figure"]) or source_of(config, bench, corner, worst.netlist)
         cells.append(cell)
     return cells
 
@@ -475,7 +478,7 @@ def figure_values(config, figure):
             if log is not None:
                 printed += printed_figures(log).get(name, [])
         if printed:
-            source = BENCH_SOURCES.get(bench) or source_of(config, bench, corner, "schematic")
+            source = FIGURE_SOURCES.get(figure) or BENCH_SOURCES.get(bench) or source_of(config, bench, corner, "schematic")
             found[corner] = (printed[-1], source)
     return found
 

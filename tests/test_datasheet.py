@@ -104,7 +104,7 @@ def test_source_labels(project):
     text = section((project / "out" / "datasheet.md").read_text(), 4)
     assert "| tt | 88 to 92 | 90.64 | deg | extracted | met | kq_core |" in lines_of(text, "core_iq_phase")[0]
     assert "| tt | at least 45 | 66 | deg | schematic | met | kaza_quad |" in lines_of(text, "loop_stability")[0]
-    assert "| tt | at most 2 | 0.8 | % | model | met | kaza_quad |" in lines_of(text, "model_agreement")[0]
+    assert "| tt | at most 2 | 0.8 | % | model against extracted core, other blocks schematic | met | kaza_quad |" in lines_of(text, "model_agreement")[0]
     assert "| tt (27 C, 1.2 V) | -1 to 1 | -0.31 | % | extracted core, other blocks schematic | met |" \
         in lines_of(text, "freq_trimmed")[0]
 
@@ -144,7 +144,7 @@ def test_trim_model_and_logic_figures(project):
     assert "searched on the model" in trim
     assert "| source | extracted core, other blocks schematic | not run | not run |  |" in trim
     model = section(text, 8)
-    assert "| model.freq_agreement_pct | at most 2 | 0.8 | not run | not run | % | model |" in model
+    assert "| model.freq_agreement_pct | at most 2 | 0.8 | not run | not run | % | model against extracted core, other blocks schematic |" in model
     assert "| gm_us | 201.5 | 230 |" in model
     assert "| code | 25 |  |" in model
     logic = section(text, 6)
