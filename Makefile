@@ -103,13 +103,26 @@ datasheet: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the drawn core's checks use few
+# cores while the macro's faults run. Each log is printed once both are done.
 signoff: $(STAMP) layout
 	@cat signoff/pending
+	@mkdir -p build/logs && rm -f build/logs/signoff_*.status
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 
