@@ -22,7 +22,7 @@ Vrefm   iref_s  iref    0
 * Reference clock and write bus
 * ------------------------------------------------------------------------------
 * The reference clock is an oscillator in the event domain, rising at every
-* whole period from 1/fref on. A 48 MHz pulse source through 200 Ohm into an
+* whole period. A 48 MHz pulse source through 200 Ohm into an
 * adc_bridge put every clock edge on the macro's matrix and ran at about 21 s
 * of CPU per microsecond at tt, some 65 minutes for the record.
 *
@@ -31,8 +31,13 @@ Vrefm   iref_s  iref    0
 
 .param fref = 48meg  twr = 8n  tedge = 1n  rbus = 200  cpin = 20f
 
-Aclk    0  dclk  reference_clock
-.model  reference_clock d_osc cntl_array=[-1 1] freq_array=[{fref} {fref}] init_phase=180
+* The clock starts at 0.1 us, before the reset is released. At ss the DC
+* operating point falls back to a transient one, which a clock running from
+* t = 0 stopped with 'timestep too small'. d_osc keeps its phase to absolute
+* time, so the rising edges still fall on whole microseconds.
+Vckon   ckon  0  pwl(0 0 0.1u 0 {0.1u+1p} 1)
+Aclk    ckon  dclk  reference_clock
+.model  reference_clock d_osc cntl_array=[0 1] freq_array=[1k {fref}] init_phase=0
 Vrst    rst_s   0  pwl(0 0 0.3u 0 {0.3u+tedge} {vdd})
 Vwr     wr_s    0  pwl(0 0
 +                      {ten1-twr} 0 {ten1-twr+tedge} {vdd} {ten1+twr} {vdd} {ten1+twr+tedge} 0

@@ -317,6 +317,7 @@ In benches/osc.sp kq_ctrl runs under Icarus through d_cosim. Its write bus comes
 - With separate bridge thresholds at 0.3 and 0.7 vdd, an input between them read as x, and Verilog took 0 to x and x to 1 as two rising edges, so the count ran at twice the clock. One threshold at vdd/2 fixed it.
 - A 48 MHz pulse source with 1 ns edges through 200 Ohm into an adc_bridge made ngspice cut its step at every clock edge. A hand run reached 4.4 us of the 181 us record in 90 s, and the signoff run ran out of its 25 minutes. The clock is now an XSPICE d_osc in the event domain, which reaches only kq_ctrl. This stands in signoff/pending as a skipped item.
 - Icarus printed 'time reversal' where an output changed inside an analog step longer than the d_cosim delay, and the deck runner voids such a run. The d_cosim delay is now 10 ns, the transient's largest step, so en, code and ready leave 10 ns after the clock edge.
+- At ss the whole-macro operating point has always failed gmin and source stepping and fallen back to a transient operating point (the run logs before kq_ctrl show the same). With the 48 MHz clock running from t = 0 that fallback stopped with 'timestep too small', and the osc bench gave no figure at ss (`signoff sim signoff/kaza_quad.toml osc --corner ss`). A clock held at 1 kHz through the operating point let it finish, and a clock gated off by a logic AND did not, so the oscillator's own events were the cause. The d_osc now runs at 1 kHz until 0.1 us and at 48 MHz after, before the reset is released at 0.3 us. Its phase follows absolute time, so its rising edges still fall on whole microseconds, where the writes are centred.
 
 At tt (`signoff sim signoff/kaza_quad.toml osc --corner tt`) ready rose 85.333 us after the second enable and 62.89 us after the envelope settled to 1 %, and the bench took 303 s against 241 s before.
 
