@@ -161,6 +161,30 @@ def bench_main(name, usage, from_file, from_bench, argv=None):
         print(plain(f"{name}: measurement failed: {type(error).__name__}: {error}"), file=sys.stderr)
         return 2
 
+    print_figures(figures)
+    return 0
+
+
+def simulation_main(name, usage, benches, argv=None):
+    """Entry point of a command bench that only simulates.
+
+    benches maps each accepted argument tuple to the bench function, which
+    takes (folder, header, netlist) and returns the figures. A failed run or
+    measurement gives exit code 1 and prints no figure.
+    """
+    args = tuple(sys.argv[1:] if argv is None else argv)
+    if args not in benches:
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        figures = benches[args](setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
+    except (DeckError, MeasurementError, WaveformError) as failure:
+        print(plain(f"{name}: no figure, {failure}"), file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
     for figure, value in figures.items():
         print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6g}")
-    return 0

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, TRIM_TEMP_C, TRIM_VDD_V, DeckError, check_code, deck_text,
-                             plain, run_spice, setting)
+                             run_spice, setting, simulation_main)
 from kaza_quad.measure import MeasurementError, WaveformError, count_frequency, load_columns
 
 # ------------------------------------------------------------------------------
@@ -444,20 +444,7 @@ USAGE = """usage: python3 -m kaza_quad.model              model bench, with SIGN
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if args not in ([], ["--fit-only"]):
-        print(USAGE, file=sys.stderr)
-        return 2
-    bench = fit_bench if args else model_bench
-    try:
-        figures = bench(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-    except (DeckError, MeasurementError, WaveformError) as failure:
-        print(plain(f"model: no figure, {failure}"), file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return simulation_main("model", USAGE, {(): model_bench, ("--fit-only",): fit_bench}, argv)
 
 
 if __name__ == "__main__":

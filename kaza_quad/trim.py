@@ -6,8 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-from kaza_quad.decks import CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, deck_text, plain, run_spice, setting
-from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError, WaveformError,
+from kaza_quad.decks import CODE_MAX, CODE_MIN, ROOT, DeckError, check_code, deck_text, run_spice, simulation_main
+from kaza_quad.measure import (AMP_TARGET_A, MIN_CYCLES, SETTLED_SPAN_S, MeasurementError,
                                amp_ua, count_frequency, load_columns, whole_cycles)
 
 # ------------------------------------------------------------------------------
@@ -174,20 +174,11 @@ def trim(folder, header, netlist):
     }
 
 
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if args:
-        print("usage: python3 -m kaza_quad.trim, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
-        return 2
-    try:
-        figures = trim(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-    except (DeckError, MeasurementError, WaveformError) as failure:
-        print(plain(f"trim: no figure, {failure}"), file=sys.stderr)
-        return 1
+USAGE = "usage: python3 -m kaza_quad.trim, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set"
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+
+def main(argv=None):
+    return simulation_main("trim", USAGE, {(): trim}, argv)
 
 
 if __name__ == "__main__":

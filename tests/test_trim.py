@@ -207,3 +207,21 @@ def test_trim_from_the_model_code(tmp_path, monkeypatch):
     rows = (tmp_path / trim.POINTS_FILE).read_text().splitlines()
     assert rows[0] == "code,transistor_hz,model_hz"
     assert [int(row.split(",")[0]) for row in rows[1:]] == sorted(set(asked))
+
+
+# ------------------------------------------------------------------------------
+# Command bench entry point
+# ------------------------------------------------------------------------------
+
+def test_simulation_main_prints_figures_or_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+
+    def failing(folder, header, netlist):
+        raise decks.DeckError("ngspice failed")
+
+    assert decks.simulation_main("trim", "usage", {(): lambda *_: {"code": 25, "freq_error_pct": -0.3115}}, []) == 0
+    assert capsys.readouterr().out.splitlines() == ["code = 25", "freq_error_pct = -0.3115"]
+    assert decks.simulation_main("trim", "usage", {(): failing}, []) == 1
+    assert capsys.readouterr().out == ""
+    assert decks.simulation_main("trim", "usage", {(): failing}, ["--other"]) == 2
