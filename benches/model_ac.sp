@@ -109,7 +109,16 @@ while $vsteps < 10
   let vsteps = $vsteps + 1
   set vsteps = "$&vsteps"
   alter vctl dc = $vc
-  ac dec 100 300k 3meg
+
+  * After the first step only 0.8 to 1.25 times the last zero-phase
+  * frequency is swept, at the same density.
+  if $vsteps = 1
+    ac dec 100 300k 3meg
+  else
+    let flo = $fz*0.8
+    let fhi = $fz*1.25
+    ac dec 100 $&flo $&fhi
+  end
   let loopgain = i(vret)
   let loopphase = 180/pi*cph(loopgain)
   let fzero = -1
@@ -119,9 +128,9 @@ while $vsteps < 10
     set failed = 1
     set vsteps = 99
   else
-    ac lin 1 $fz $fz
-    let gmag = mag(i(vret))
-    set gz = "$&gmag"
+    let gmag = mag(loopgain)
+    meas ac gzero find gmag when loopphase=0 fall=1
+    set gz = "$&gzero"
     if $gz < 1
       set vlo = $vc
     else

@@ -121,23 +121,34 @@ while $count < 40
   alter vc0 dc = $&bit0
   alter vctl dc = $vc
 
-  * zero-phase frequency of the broken loop
-  ac dec 200 300k 3meg
+  * Zero-phase frequency of the broken loop. A vctl step moves it by a few
+  * tenths of a percent, so the vctl searches sweep only 0.8 to 1.25 times
+  * the last one, at the same density.
+  if $phase = 1 | $phase = 3
+    let flo = $fz*0.8
+    let fhi = $fz*1.25
+    ac dec 200 $&flo $&fhi
+  else
+    ac dec 200 300k 3meg
+  end
   let loopgain = i(vret)
   let loopphase = 180/pi*cph(loopgain)
   meas ac fzero when loopphase=0 fall=1
   set fz = "$&fzero"
 
-  * loop and outputs at that frequency
-  ac lin 1 $fz $fz
-  let loopgain = i(vret)
+  * Loop and outputs at that frequency, interpolated on the sweep. Every
+  * analysis solves the operating point again, and a second one at fz
+  * alone took about a third of the run.
   let gmag = mag(loopgain)
-  set gz = "$&gmag"
   let iq = i(vlai)/i(vlbq)
-  let angle = 180/pi*ph(iq)
-  let ratio = mag(iq)
-  set angle = "$&angle"
-  set ratio = "$&ratio"
+  let iqangle = 180/pi*cph(iq)
+  let iqratio = mag(iq)
+  meas ac gzero find gmag when loopphase=0 fall=1
+  meas ac azero find iqangle when loopphase=0 fall=1
+  meas ac rzero find iqratio when loopphase=0 fall=1
+  set gz = "$&gzero"
+  set angle = "$&azero"
+  set ratio = "$&rzero"
   destroy all
 
   * update the state
