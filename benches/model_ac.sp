@@ -145,8 +145,9 @@ end
 * ------------------------------------------------------------------------------
 * Sweeps at the fit codes
 * ------------------------------------------------------------------------------
-* The code list must match FIT_CODES in kaza_quad/model.py, which reads one
-* file for each of them.
+* kaza_quad/model.py writes this list on every run (FIT_CODES for a whole
+* fit, a code and its neighbours for a fit near one code) and reads one file
+* for each code.
 if $failed = 0
   alter vctl dc = $vc
   foreach code 0 1 2 3 4 5 6 8 9 10 12 16 17 18 20 21 24 25 31 32 33 34 36 40 42 47 48 55 59 61 62 63

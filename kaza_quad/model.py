@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
 import time
@@ -57,16 +58,27 @@ def load_sweep(path):
     return sweep
 
 
-def block_simulation(folder, header, netlist, temp_c=TRIM_TEMP_C, vdd_v=TRIM_VDD_V):
+def with_codes(deck, codes):
+    """deck with its list of swept codes replaced by codes."""
+    for code in codes:
+        check_code(code)
+    deck, count = re.subn(r"(?m)^(\s*foreach code)(?: \d+)+\s*$",
+                          lambda match: match.group(1) + "".join(f" {int(code)}" for code in codes), deck)
+    if count != 1:
+        raise FitError("the block simulation deck must hold exactly one 'foreach code' list")
+    return deck
+
+
+def block_simulation(folder, header, netlist, temp_c=TRIM_TEMP_C, vdd_v=TRIM_VDD_V, codes=FIT_CODES):
     """kq_core with the loop broken at temp_c and vdd_v: the printed figures
-    and one sweep per fit code."""
+    and one sweep per code."""
     folder = Path(folder)
-    deck = deck_text(FIT_DECK, header, netlist, temp_c=temp_c, vdd_v=vdd_v)
+    deck = with_codes(deck_text(FIT_DECK, header, netlist, temp_c=temp_c, vdd_v=vdd_v), codes)
     printed = run_spice(deck, folder)
     for name in ("vctl_v", "f_zero_hz", "r_lone_ohm", "c_unit_f"):
         if name not in printed:
             raise FitError(f"the block simulation in {folder} printed no {name}")
-    sweeps = {code: load_sweep(folder / SWEEP_FILE.format(code=code)) for code in FIT_CODES}
+    sweeps = {code: load_sweep(folder / SWEEP_FILE.format(code=code)) for code in codes}
     return printed, sweeps
 
 
@@ -178,12 +190,9 @@ def _misfit(section, code, capacitance, sweep, name, phase_weight=PHASE_WEIGHT):
     return np.concatenate((h_error.real, phase_weight * h_error.imag, z_error.real, z_error.imag))
 
 
-def fit_section(sweeps, name, r_ohm):
-    """Fitted parameters of section a or b from the block simulation sweeps."""
-    if len(sweeps) < len(BANK_NAMES) + 4:
-        raise FitError(f"{len(sweeps)} codes cannot fix the {len(BANK_NAMES)} terms of C(code)")
+def fit_structure(sweeps, name, r_ohm):
+    """Section a or b with C linear in the code, and C fitted alone at each code."""
 
-    # structure, with C linear in the code
     def structure(x):
         section = dict(zip(STRUCTURE, x * SCALE), r=r_ohm)
         return np.concatenate([_misfit(section, code, section["c0"] + section["clsb"] * code, sweep, name)
@@ -198,12 +207,21 @@ def fit_section(sweeps, name, r_ohm):
     if bad:
         raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")
 
-    # C at each code alone, then C(code) from its bit and pair terms
     capacitances = []
     for code, sweep in sweeps.items():
         guess = section["c0"] + section["clsb"] * code
         y, _ = levenberg_marquardt(lambda y: _misfit(section, code, y[0] * guess, sweep, name), np.array([1.0]))
         capacitances.append(y[0] * guess)
+    return section, capacitances
+
+
+def fit_section(sweeps, name, r_ohm):
+    """Fitted parameters of section a or b from the block simulation sweeps."""
+    if len(sweeps) < len(BANK_NAMES) + 4:
+        raise FitError(f"{len(sweeps)} codes cannot fix the {len(BANK_NAMES)} terms of C(code)")
+
+    # structure, then C(code) from its bit and pair terms
+    section, capacitances = fit_structure(sweeps, name, r_ohm)
     terms = np.array([bank_terms(code) for code in sweeps])
     weights, *_ = np.linalg.lstsq(terms, np.array(capacitances), rcond=None)
 
@@ -227,11 +245,24 @@ def fit_section(sweeps, name, r_ohm):
     return {key: float(value) for key, value in section.items()}
 
 
-def fit(printed, sweeps):
-    """Both sections, with the residual and the zero-phase error over the fit codes."""
-    model = {"a": fit_section(sweeps, "a", printed["r_lone_ohm"]),
-             "b": fit_section(sweeps, "b", printed["r_lone_ohm"]),
-             "vctl_one": printed["vctl_v"]}
+def fit_local(sweeps, name, r_ohm, reference):
+    """Section a or b from a few codes, with the bank's shape taken from
+    reference and scaled to the capacitance fitted at those codes."""
+    section, capacitances = fit_structure(sweeps, name, r_ohm)
+    scale = float(np.mean([c / bank_capacitance(reference, code) for code, c in zip(sweeps, capacitances)]))
+    section = {key: value for key, value in section.items() if key not in ("c0", "clsb")}
+    section.update({key: scale * reference[key] for key in BANK_NAMES})
+    return {key: float(value) for key, value in section.items()}
+
+
+def fit(printed, sweeps, reference=None):
+    """Both sections, with the residual and the zero-phase error over the fit
+    codes. With a reference model, only the codes swept are served."""
+    if reference is None:
+        sections = {name: fit_section(sweeps, name, printed["r_lone_ohm"]) for name in ("a", "b")}
+    else:
+        sections = {name: fit_local(sweeps, name, printed["r_lone_ohm"], reference[name]) for name in ("a", "b")}
+    model = {**sections, "vctl_one": printed["vctl_v"]}
 
     # residual in % of the measured transfers and impedances
     misfits = [_misfit(model[name], code, bank_capacitance(model[name], code), sweep, name, phase_weight=1.0)
@@ -256,6 +287,17 @@ def fit_at(folder, header, netlist, temp_c, vdd_v):
     """Block simulation and fit at one temperature and supply."""
     printed, sweeps = block_simulation(folder, header, netlist, temp_c, vdd_v)
     return fit(printed, sweeps)
+
+
+def local_codes(code):
+    return tuple(c for c in (code - 1, code, code + 1) if CODE_MIN <= c <= CODE_MAX)
+
+
+def fit_near(folder, header, netlist, temp_c, vdd_v, code, reference):
+    """Block simulation at code and its neighbours alone, fitted against the
+    bank of a whole fit, for runs at that code only."""
+    printed, sweeps = block_simulation(folder, header, netlist, temp_c, vdd_v, local_codes(code))
+    return fit(printed, sweeps, reference)
 
 
 def condition_key(temp_c, vdd_v):
@@ -390,21 +432,22 @@ def model_bench(folder, header, netlist):
     fits[condition_key(TRIM_TEMP_C, TRIM_VDD_V)] = trim_model
     write_csv(folder / "freq_code.csv", ("code", "model_hz"), [(c, f) for c, f in enumerate(table)])
 
-    # model and transistors at the corner's own conditions
-    corner_key = condition_key(temp_c, vdd_v)
-    if corner_key not in fits:
-        fits[corner_key] = fit_at(folder / f"fit_{corner_key}", header, netlist, temp_c, vdd_v)
-    model_hz, = model_frequencies(folder / "model_corner", osdi, [(fits[corner_key], code)], vdd_v)
+    # Model and transistors at the corner's own conditions. These fits and the
+    # drift fits serve the trimmed code alone, so they sweep it and its
+    # neighbours and keep the bank's shape from the whole fit above.
+    def near(temp, vdd):
+        key = f"{condition_key(temp, vdd)}_code_{code}"
+        if key not in fits:
+            fits[key] = fit_near(folder / f"fit_{key}", header, netlist, temp, vdd, code, trim_model)
+        return fits[key]
+
+    model_hz, = model_frequencies(folder / "model_corner", osdi, [(near(temp_c, vdd_v), code)], vdd_v)
     transistor_hz = transistor_frequency(folder / "transistors", header, netlist, code)
     agreement = 100 * abs(model_hz - transistor_hz) / transistor_hz
 
     # drift over temperature at the trimmed code, 1.2 V
-    for temp in DRIFT_TEMPS_C:
-        key = condition_key(temp, TRIM_VDD_V)
-        if key not in fits:
-            fits[key] = fit_at(folder / f"fit_{key}", header, netlist, temp, TRIM_VDD_V)
-    drift_keys = [condition_key(temp, TRIM_VDD_V) for temp in DRIFT_TEMPS_C]
-    drift_hz = model_frequencies(folder / "model_drift", osdi, [(fits[key], code) for key in drift_keys])
+    drift_hz = model_frequencies(folder / "model_drift", osdi, [(near(temp, TRIM_VDD_V), code)
+                                                                for temp in DRIFT_TEMPS_C])
     reference = drift_hz[DRIFT_TEMPS_C.index(TRIM_TEMP_C)]
     write_csv(folder / "freq_temp.csv", ("temp_c", "model_hz"), list(zip(DRIFT_TEMPS_C, drift_hz)))
     drift = max(100 * abs(f - reference) / reference for f in drift_hz)

@@ -219,3 +219,42 @@ def test_model_starts_only_from_the_enable_edge(tmp_path, enable, oscillates):
         assert peak == pytest.approx(50e-6, rel=0.03)
     else:
         assert peak < 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Fits near one code
+# ------------------------------------------------------------------------------
+
+def test_fit_near_one_code_keeps_the_bank_shape():
+    reference = model.fit({"r_lone_ohm": R_OHM, "vctl_v": 0.55}, made_up_sweeps())
+
+    # every capacitor 2 % larger, as a temperature moves them, and a slower pair
+    global SECTION_A, SECTION_B
+    saved = SECTION_A, SECTION_B
+    try:
+        SECTION_A = {key: value * (1.02 if key in model.BANK_NAMES else 1.0) for key, value in saved[0].items()}
+        SECTION_A["tau"] = 23e-9
+        SECTION_B = {key: value * (1.02 if key in model.BANK_NAMES else 1.0) for key, value in saved[1].items()}
+        codes = model.local_codes(25)
+        fitted = model.fit({"r_lone_ohm": R_OHM, "vctl_v": 0.57}, made_up_sweeps(codes), reference)
+        truth = {"a": SECTION_A, "b": SECTION_B}
+    finally:
+        SECTION_A, SECTION_B = saved
+
+    assert codes == (24, 25, 26)
+    assert fitted["a"]["tau"] == pytest.approx(23e-9, rel=1e-3)
+    for name in ("a", "b"):
+        for code in codes:
+            assert model.bank_capacitance(fitted[name], code) == pytest.approx(
+                model.bank_capacitance(truth[name], code), rel=1e-4), (name, code)
+    assert fitted["zero_phase_error_pct"] < 1e-3
+    assert model.local_codes(0) == (0, 1) and model.local_codes(63) == (62, 63)
+
+
+def test_code_list_of_the_block_simulation():
+    deck = "title\n.control\n  foreach code 0 1 2 63\n  end\n.endc\n"
+    assert "  foreach code 24 25 26\n" in model.with_codes(deck, (24, 25, 26))
+    with pytest.raises(FitError):
+        model.with_codes("title\n.end\n", (25,))
+    with pytest.raises(DeckError):
+        model.with_codes(deck, (64,))

@@ -128,7 +128,7 @@ The benches are listed below. Each is a plain ngspice deck under benches/, and t
 | loops | FVF loops and the vref buffer broken at a gate node | worst phase margin |
 | agc | as osc, with a five-tone voltage probe between the OTA output and vctl | amplitude-loop crossover and phase margin |
 | trim | code from the model, then transients at the code and its neighbours, counted against a 48 MHz reference clock | trimmed and untrimmed (reset code 25) frequency error, codes between the model's code and the best |
-| model | the fit at 27 C and 1.2 V and the code search on the model, a fit at the corner's own conditions, the model and one whole-macro transistor transient at that code, fits at -40 and 85 C | model against transistors, drift over temperature at the trimmed code (model), fit residual |
+| model | the fit at 27 C and 1.2 V and the code search on the model, then fits near that code (the code and its neighbours, with the bank's shape of the first fit) at the corner's own conditions and at -40, 27 and 85 C, the model and one whole-macro transistor transient at that code | model against transistors, drift over temperature at the trimmed code (model), fit residual |
 | logic | rtl/kq_ctrl_tb.sv and rtl/kq_ctrl_reset_tb.sv in Icarus, no corner | failed checks, outputs unknown after reset |
 | flow | flow/run_flow.sh, ORFS on kq_ctrl at 48 MHz, slow and fast Liberty, 5 % derate, no corner | worst setup and hold slack, routing, DRC and antenna violations |
 | section_hd | one kq_allpass open loop, driven with 10 uA peak at 1 MHz, x+ and x- into replica inputs, at the corner's code and unity-gain vctl | second and third harmonic at z, x+, x- and xo, output DC, pair modulation (no row) |
