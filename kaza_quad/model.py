@@ -190,19 +190,27 @@ def _misfit(section, code, capacitance, sweep, name, phase_weight=PHASE_WEIGHT):
     return np.concatenate((h_error.real, phase_weight * h_error.imag, z_error.real, z_error.imag))
 
 
-def fit_structure(sweeps, name, r_ohm):
-    """Section a or b with C linear in the code, and C fitted alone at each code."""
+def fit_structure(sweeps, name, r_ohm, held=None):
+    """Section a or b with C linear in the code, and C fitted alone at each
+    code. The parameters in held keep their values."""
+    held = dict(held or {})
+    free = [i for i, key in enumerate(STRUCTURE) if key not in held]
+
+    def parameters(x):
+        section = dict(held, r=r_ohm)
+        section.update(zip([STRUCTURE[i] for i in free], x * SCALE[free]))
+        return section
 
     def structure(x):
-        section = dict(zip(STRUCTURE, x * SCALE), r=r_ohm)
+        section = parameters(x)
         return np.concatenate([_misfit(section, code, section["c0"] + section["clsb"] * code, sweep, name)
                                for code, sweep in sweeps.items()])
 
     # Iz is -Iin at low frequency, so k takes the opposite sign of the transfer there
     start = START.copy()
     start[0] = -1.0 if np.real(_section_data(sweeps[min(sweeps)], name)[0][0]) > 0 else 1.0
-    x, _ = levenberg_marquardt(structure, start)
-    section = dict(zip(STRUCTURE, x * SCALE), r=r_ohm)
+    x, _ = levenberg_marquardt(structure, start[free])
+    section = parameters(x)
     bad = [key for key in POSITIVE if not section[key] >= 0]
     if bad:
         raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")
@@ -248,7 +256,10 @@ def fit_section(sweeps, name, r_ohm):
 def fit_local(sweeps, name, r_ohm, reference):
     """Section a or b from a few codes, with the bank's shape taken from
     reference and scaled to the capacitance fitted at those codes."""
-    section, capacitances = fit_structure(sweeps, name, r_ohm)
+    # Over three neighbouring codes the open units' capacitance to ground
+    # cannot be told from C, and fitted free it went negative at ff, so it is
+    # held at the whole fit's value.
+    section, capacitances = fit_structure(sweeps, name, r_ohm, held={"coff": reference["coff"]})
     scale = float(np.mean([c / bank_capacitance(reference, code) for code, c in zip(sweeps, capacitances)]))
     section = {key: value for key, value in section.items() if key not in ("c0", "clsb")}
     section.update({key: scale * reference[key] for key in BANK_NAMES})

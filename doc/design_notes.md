@@ -297,7 +297,7 @@ The model's amplitude loop is set by hand, not fitted: an integrator on the erro
 
 The model's count ran out of cycles at ss for codes above 55 (below 0.68 MHz) and now takes 30 cycles, 0.07 % resolution against the 48 MHz reference.
 
-The first whole CI run with the model took 55 minutes on 8 cores, against the 30 minutes that the specification aims at. The model bench ran four whole fits at ss and ff (27 C, the corner, -40 and 85 C), each about 2 minutes of block simulation, and the planted fault on the code bus runs that bench again at every corner after the rest. The fits at the corner and for the drift serve the trimmed code alone, so they now sweep that code and its neighbours and keep the bank's shape (bit and pair terms) from the whole fit at 27 C, scaled to the capacitance fitted near the code. The structure of each section (gain, poles, FVF input, output conductance) is fitted again at each condition. A fit near one code takes about 35 s. At tt the agreement read 0.035 % before and after, and at ss 0.141 % before and 0.211 % after (`signoff sim signoff/kaza_quad.toml model --corner ss`), with the drift unchanged at 1.61 %. The model bench at tt now takes 6.3 minutes, of which the whole fit takes 2.2 and the transistor transient 1.8.
+The first whole CI run with the model took 55 minutes on 8 cores, against the 30 minutes that the specification aims at. The model bench ran four whole fits at ss and ff (27 C, the corner, -40 and 85 C), each about 2 minutes of block simulation, and the planted fault on the code bus runs that bench again at every corner after the rest. The fits at the corner and for the drift serve the trimmed code alone, so they now sweep that code and its neighbours and keep the bank's shape (bit and pair terms) from the whole fit at 27 C, scaled to the capacitance fitted near the code. The structure of each section (gain, poles, FVF input, output conductance) is fitted again at each condition. A fit near one code takes about 35 s. In the first CI run with these fits the model at ff (85 C, 1.32 V, code 50) stopped with 'timestep too small', because over three neighbouring codes the open units' capacitance to ground cannot be told from C and was fitted at -25 fF per unit. It is now held at the value of the whole fit, and the same block simulations then gave 0.97760 MHz against 0.97462 MHz for the transistors (0.305 %, as with four whole fits). At tt the agreement read 0.035 % before and after, and at ss 0.141 % before and 0.211 % after (`signoff sim signoff/kaza_quad.toml model --corner ss`), with the drift unchanged at 1.61 %. The model bench at tt now takes 6.3 minutes, of which the whole fit takes 2.2 and the transistor transient 1.8.
 
 Every AC analysis of ngspice solves the operating point again, and section_ac and model_ac ran a second analysis at the zero-phase frequency alone after each sweep to read the loop there. Both now interpolate the loop gain, angle and amplitude ratio at that frequency on the sweep itself (meas find ... when), and the vctl searches sweep only 0.8 to 1.25 times the last zero-phase frequency at the same density. section_ac at tt without mismatch gave the same code, vctl, frequency, loop gain and angle to five digits and an amplitude ratio within 0.0001 %, in 89 s against 144 s.
 
