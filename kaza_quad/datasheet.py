@@ -508,9 +508,13 @@ def save(figure, path):
 
 
 def read_osc(path):
-    columns = read_columns(path, ("time", "iout", "qout"), ("ven", "en", "ready"), min_rows=100)
+    columns = read_columns(path, ("time", "iout", "qout"), ("ven", "en", "ready", "vready"), min_rows=100)
     if np.any(np.diff(columns["time"]) <= 0):
         raise DatasheetError(f"{path}: time does not increase")
+
+    # benches/osc.sp writes the node voltages as ven and vready
+    if "vready" in columns:
+        columns.setdefault("ready", columns.pop("vready"))
     return columns
 
 

@@ -19,7 +19,7 @@ RTL = Path(__file__).parent.parent / "rtl" / "kq_ctrl.sv"
 # Made-up project
 # ------------------------------------------------------------------------------
 
-def write_osc(path, ready=False):
+def write_osc(path, ready=False, ready_name="ready"):
     """osc.dat of a known sine pair, with a ready column rising at 100 us if asked."""
     waves = synthesize(read_case("osc_known_pair.toml"))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -27,7 +27,7 @@ def write_osc(path, ready=False):
     if ready:
         level = np.where(waves.t > 100e-6, 1.2, 0.0)
         lines = path.read_text().splitlines()
-        lines = [lines[0] + f"{'ready':<16s}"] + [line + f" {value: .8e} " for line, value in zip(lines[1:], level)]
+        lines = [lines[0] + f"{ready_name:<16s}"] + [line + f" {value: .8e} " for line, value in zip(lines[1:], level)]
         path.write_text("\n".join(lines) + "\n")
 
 
@@ -171,6 +171,12 @@ def test_ready_column_is_plotted_when_present(project):
     assert generate(project) == 0
     text = section((project / "out" / "datasheet.md").read_text(), 4)
     assert "The ready output of kq_ctrl is plotted" in text and "Whole macro at tt with iout, qout, en and ready" in text
+
+
+def test_ready_column_under_the_bench_name(project):
+    write_osc(project / "run" / "kaza_quad" / "spec" / "osc" / "tt" / "osc" / "osc.dat", ready=True, ready_name="vready")
+    assert generate(project) == 0
+    assert "The ready output of kq_ctrl is plotted" in section((project / "out" / "datasheet.md").read_text(), 4)
 
 
 # ------------------------------------------------------------------------------

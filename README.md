@@ -69,24 +69,32 @@ The table below gives the worst figure of each row at each corner, from the run 
 | Row | Figure | tt | ss | ff | Unit | Bench |
 |---|---|---|---|---|---|---|
 | freq_trimmed | trimmed frequency error | -0.3115 (extracted core, other blocks schematic) | -0.5181 (extracted core, other blocks schematic) | -0.4149 (extracted core, other blocks schematic) | % | trim |
-| freq_untrimmed | untrimmed frequency error (code 28) | -2.34 (extracted core, other blocks schematic) | -16.74 (extracted core, other blocks schematic) | 16.22 (extracted core, other blocks schematic) | % | trim |
+| freq_untrimmed | untrimmed frequency error (reset code 25) | -0.3115 (extracted core, other blocks schematic) | -14.97 (extracted core, other blocks schematic) | 18.52 (extracted core, other blocks schematic) | % | trim |
 | iq_phase | I-to-Q angle, 20 mismatch samples | 90.91 (extracted core, other blocks schematic) | 90.95 (extracted core, other blocks schematic) | 91.17 (extracted core, other blocks schematic) | deg | section_ac |
 | amp_match_mismatch | amplitude match, 20 mismatch samples | 2.422 (extracted core, other blocks schematic) | 3.379 (extracted core, other blocks schematic) | 2.64 (extracted core, other blocks schematic) | % | section_ac |
-| function | I-to-Q angle, whole macro | 90.5 (extracted core, other blocks schematic) | 90.51 (extracted core, other blocks schematic) | 90.77 (extracted core, other blocks schematic) | deg | osc |
-| amp_i | I amplitude | 50.68 (extracted core, other blocks schematic) | 51.49 (extracted core, other blocks schematic) | 47.56 (extracted core, other blocks schematic) | uA | osc |
-| amp_q | Q amplitude | 50.62 (extracted core, other blocks schematic) | 51.44 (extracted core, other blocks schematic) | 47.02 (extracted core, other blocks schematic) | uA | osc |
-| amp_match | I-to-Q amplitude match | 0.1018 (extracted core, other blocks schematic) | 0.0911 (extracted core, other blocks schematic) | 1.158 (extracted core, other blocks schematic) | % | osc |
-| thd | THD, worse of I and Q | -45.47 (extracted core, other blocks schematic) | -39.18 (extracted core, other blocks schematic) | -34.07 (extracted core, other blocks schematic) | dBc | osc |
-| startup | start-up to 90 %, worse enable | 2.147 (extracted core, other blocks schematic) | 4.672 (extracted core, other blocks schematic) | 15.88 (extracted core, other blocks schematic) | us | osc |
-| startup_overshoot | overshoot after enable, worse enable | 0.2615 (extracted core, other blocks schematic) | 0.02972 (extracted core, other blocks schematic) | 6.974 (extracted core, other blocks schematic) | % | osc |
-| startup_settling | settling to 1 %, worse enable | 22.82 (extracted core, other blocks schematic) | 34.74 (extracted core, other blocks schematic) | 38.99 (extracted core, other blocks schematic) | us | osc |
-| powerup_startup | start-up after a supply ramp, en high | 25.09 (extracted core, other blocks schematic) | 17.37 (extracted core, other blocks schematic) | 13.49 (extracted core, other blocks schematic) | us | powerup |
-| agc_stability | envelope ripple over 60 us | 0.0142 (extracted core, other blocks schematic) | 0.08867 (extracted core, other blocks schematic) | 0.1215 (extracted core, other blocks schematic) | % | osc |
-| idd | supply current | 0.7346 (extracted core, other blocks schematic) | not run | not run | mA | osc |
+| function | I-to-Q angle, whole macro | 90.5 (extracted core, other blocks schematic) | 90.5 (extracted core, other blocks schematic) | 90.77 (extracted core, other blocks schematic) | deg | osc |
+| amp_i | I amplitude | 50.7 (extracted core, other blocks schematic) | 51.51 (extracted core, other blocks schematic) | 47.59 (extracted core, other blocks schematic) | uA | osc |
+| amp_q | Q amplitude | 50.65 (extracted core, other blocks schematic) | 51.45 (extracted core, other blocks schematic) | 47.05 (extracted core, other blocks schematic) | uA | osc |
+| amp_match | I-to-Q amplitude match | 0.09556 (extracted core, other blocks schematic) | 0.1062 (extracted core, other blocks schematic) | 1.147 (extracted core, other blocks schematic) | % | osc |
+| thd | THD, worse of I and Q | -45.43 (extracted core, other blocks schematic) | -39.17 (extracted core, other blocks schematic) | -34.08 (extracted core, other blocks schematic) | dBc | osc |
+| startup | start-up to 90 %, worse enable | 6.99 (extracted core, other blocks schematic) | 4.735 (extracted core, other blocks schematic) | 16.36 (extracted core, other blocks schematic) | us | osc |
+| startup_overshoot | overshoot after enable, worse enable | 12.89 (extracted core, other blocks schematic) | 0.02922 (extracted core, other blocks schematic) | 0.9118 (extracted core, other blocks schematic) | % | osc |
+| startup_settling | settling to 1 %, worse enable | 26.35 (extracted core, other blocks schematic) | 34.63 (extracted core, other blocks schematic) | 24.14 (extracted core, other blocks schematic) | us | osc |
+| powerup_startup | start-up after a supply ramp, en high | 24.79 (extracted core, other blocks schematic) | 17.36 (extracted core, other blocks schematic) | 13.44 (extracted core, other blocks schematic) | us | powerup |
+| agc_stability | envelope ripple over 60 us | 0.01851 (extracted core, other blocks schematic) | 0.08817 (extracted core, other blocks schematic) | 0.04741 (extracted core, other blocks schematic) | % | osc |
+| idd | supply current | 0.7334 (extracted core, other blocks schematic) | not run | not run | mA | osc |
 | loop_stability | FVF and vref buffer phase margin | 65.93 (schematic) | 63.29 (schematic) | 70.26 (schematic) | deg | loops |
 | fvf_input_resistance | FVF input impedance at 1 MHz, 20 mismatch samples | 243.5 (extracted core, other blocks schematic) | 174.4 (extracted core, other blocks schematic) | 346.9 (extracted core, other blocks schematic) | Ohm | section_ac |
 | core_iq_phase | I-to-Q angle, core alone | 90.64 (extracted) | 90.72 (extracted) | 90.83 (extracted) | deg | core_ac |
-| agc_margin | amplitude-loop phase margin | 64.3 (extracted core, other blocks schematic) | 67.84 (extracted core, other blocks schematic) | 86 (extracted core, other blocks schematic) | deg | agc |
+| agc_margin | amplitude-loop phase margin | 64.91 (extracted core, other blocks schematic) | 67.46 (extracted core, other blocks schematic) | 86.05 (extracted core, other blocks schematic) | deg | agc |
+| ready_margin | ready after settling to 1 % | 58.98 (extracted core, other blocks schematic) | 56.88 (extracted core, other blocks schematic) | 61.19 (extracted core, other blocks schematic) | us | osc |
+| model_agreement | model against transistors, trimmed code | 0.03463 (model against extracted core, other blocks schematic) | 0.211 (model against extracted core, other blocks schematic) | 0.3055 (model against extracted core, other blocks schematic) | % | model |
+| temp_drift | drift over -40 to 85 C, code fixed | 1.404 (model) | 1.611 (model) | 1.367 (model) | % | model |
+| logic_bench | kq_ctrl testbench, failed checks | 0 (RTL in Icarus) | not run | not run |  | logic |
+| logic_reset | kq_ctrl reset test, unknown outputs | 0 (RTL in Icarus) | not run | not run |  | logic |
+| flow_setup_slack | kq_ctrl setup slack, slow and fast | 15.32 (routed kq_ctrl) | not run | not run | ns | flow |
+| flow_hold_slack | kq_ctrl hold slack, slow and fast | 0.1004 (routed kq_ctrl) | not run | not run | ns | flow |
+| flow_violations | kq_ctrl routing, DRC and antenna violations | 0 (routed kq_ctrl) | not run | not run |  | flow |
 <!-- end of results -->
 
 ## 4 Use
@@ -113,7 +121,7 @@ Other targets are listed below.
 | `make results` | every bench at every corner, then the table of section 3 |
 | `make gmid` | the gm/ID tables in doc/gmid |
 
-.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
+.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. On a clean clone with 8 cores the whole of it took 32 minutes (1917 s), of which the sign-off of signoff/kaza_quad.toml took 22 minutes for its rows and 9.5 minutes for its planted faults. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own as well: every N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Both are rules of the kit's KLayout decks that signoff's drc check runs on every drawn layout, the main deck for the wide-line spacing and the maximal deck for LU.a to LU.c. The project writes no check that signoff makes, so no such script exists, and the drc check of signoff/kq_core.toml is what covers both rules on the core.
 

@@ -311,7 +311,7 @@ The trim, osc, agc and powerup benches take their code from a binary search on t
 | ss | 8 | 8 | -0.518 % | -14.97 % | 4 | 5.9 min |
 | ff | 50 | 50 | -0.415 % | +18.52 % | 4 | 5.5 min |
 
-These come from `signoff sim signoff/kaza_quad.toml trim --corner X`, one corner at a time, on the extracted core. The model against the transistors at the trimmed code and the corner's own temperature and supply (`signoff sim signoff/kaza_quad.toml model --corner X`) reads 0.035 % (tt), 0.141 % (ss) and 0.306 % (ff), and the model's drift over -40 to 85 C at the trimmed code 1.48, 1.61 and 1.41 %.
+These come from `signoff sim signoff/kaza_quad.toml trim --corner X`, one corner at a time, on the extracted core. The model against the transistors at the trimmed code and the corner's own temperature and supply (`signoff sim signoff/kaza_quad.toml model --corner X`, four whole fits) read 0.035 % (tt), 0.141 % (ss) and 0.306 % (ff), and the model's drift over -40 to 85 C at the trimmed code 1.48, 1.61 and 1.41 %. With the fits near the trimmed code (entry 21) the final CI run read 0.035, 0.211 and 0.305 %, and 1.40, 1.61 and 1.37 %.
 
 ## 23 kq_ctrl and its place in the whole-macro bench
 
