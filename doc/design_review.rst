@@ -75,7 +75,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - ready is a fixed count of a reference clock whose frequency is never stated, so a faster clock raises ready before the amplitude settles.
      - medium
      - kq_ctrl must size its count for the worst settling time at its highest accepted clock, and the whole-macro bench must check ready against the settled envelope.
-     - kq_ctrl raises ready 4096 cycles after the enabling write, 85.3 us at its highest reference clock of 48 MHz, against 22 to 35 us of settling to 1 % at the three corners on the extracted core and 78 us at the ff, 85 C, 1.14 V crossing (design notes, entries 18 and 23). rtl/kq_ctrl_tb.sv checks ready against a macro that settles 78 us after each enable or code change (logic bench, row logic_bench), and osc prints ready after the second enable less its settling to 1 %, held at zero or more at every corner by the project's row ready_margin (62.9 us at tt).
+     - kq_ctrl raises ready 4096 cycles after the enabling write, 85.3 us at its highest reference clock of 48 MHz, against 22 to 35 us of settling to 1 % at the three corners on the extracted core and 78 us at the ff, 85 C, 1.14 V crossing (design notes, entries 18 and 23). rtl/kq_ctrl_tb.sv checks ready against a macro that settles 78 us after each enable or code change (logic bench, row logic_bench), and osc prints ready after the second enable less its settling to 1 %, held at zero or more at every corner by the project's row ready_margin (59.0, 56.9 and 61.2 us at tt, ss and ff in the sign-off run of the README's results table).
    * - R13
      - THD at ss and ff is led by the second harmonic, the pair runs at about twice the planned modulation at ss, and section B's DC is out of balance with XMPc short of headroom under vref.
      - high
