@@ -6,8 +6,9 @@ CORNER  ?= tt
 CONFIG  := signoff/kaza_quad.toml
 PYTHON  ?= python3
 STAMP   := build/.python-deps
+CORNERS := $(shell awk '/^\[\[/ { in_corner = ($$0 == "[[corner]]") } in_corner && /^name/ { gsub(/[" ]/, "", $$0); sub(/name=/, "", $$0); print }' signoff/kaza_quad.limits.toml)
 
-.PHONY: all sim trim section loops agc logic flow results layout model datasheet gmid test signoff check clean
+.PHONY: all sim trim section loops agc logic flow results layout model datasheet gmid test signoff check clean corner
 
 all: check
 
@@ -20,23 +21,32 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# A corner that the configuration lacks is refused before signoff empties the
+# folder of the last good run.
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER=$(CORNER) is not a corner of $(CONFIG); use one of: $(CORNERS)" >&2; exit 2;; esac
+
 # ------------------------------------------------------------------------------
 # Transistor runs
 # ------------------------------------------------------------------------------
 
-sim: $(STAMP)
+# Every bench of the whole macro simulates the drawn core, so each needs the
+# layout first.
+
+sim: corner $(STAMP) layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-trim: $(STAMP)
+trim: corner $(STAMP) layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-section: $(STAMP)
+section: corner $(STAMP) layout
 	signoff sim $(CONFIG) section_ac --corner $(CORNER)
 
-loops: $(STAMP)
+loops: corner $(STAMP) layout
 	signoff sim $(CONFIG) loops --corner $(CORNER)
 
-agc: $(STAMP)
+agc: corner $(STAMP) layout
 	signoff sim $(CONFIG) agc --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -80,7 +90,7 @@ layout:
 # Block simulations of the corner's process at 27 C and 1.2 V, the fit and the
 # OpenVAF compile, in build/signoff/kaza_quad.sim.model_fit.
 
-model: $(STAMP)
+model: corner $(STAMP) layout
 	signoff sim $(CONFIG) model_fit --corner $(CORNER)
 	@cat build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
 
@@ -94,6 +104,7 @@ RUN           ?= build/signoff
 DATASHEET_DIR ?= doc
 
 datasheet: $(STAMP)
+	@[ -f $(RUN)/kaza_quad/report.json ] || { echo "no sign-off run in $(RUN); make signoff (or make check) writes one" >&2; exit 2; }
 	$(PYTHON) -m kaza_quad.datasheet --build $(RUN) --out $(DATASHEET_DIR)
 
 # ------------------------------------------------------------------------------
