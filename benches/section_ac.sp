@@ -13,8 +13,6 @@ Iref    vdd     iref_s  10u
 Rref    vdd     iref_s  10meg
 Vrefm   iref_s  iref    0
 Xbias   iref vdig bias vref itarget vdd 0 kq_bias
-Vtgt    itarget tgt 0
-Rtgt    tgt     0   40k
 
 * vctl stands in for the amplitude loop, which this bench leaves out; it is
 * searched below for unity loop gain (plan review finding R4).
@@ -52,9 +50,27 @@ Rrxp    r_xp  half  20k
 Rrxn    r_xn  half  20k
 Rrxo    r_xo  half  1k
 
-* Spare outputs into their detector-input level, outputs into 1 kOhm
-Raxn    a_xn  half  20k
-Rbxp    b_xp  half  20k
+* The replica is schematic, so it is given the wiring that the drawn section
+* A has at a_in. That is 308 fF, the sum of every capacitor on a_in in the
+* extracted core (signoff extract of kq_core), 176 fF of it to vss and the
+* rest to a_nin, b_in, a_pin and the bank nets. The followers hold pin and nin
+* low, so all of it is taken to ground. b_in carries 310 fF.
+Crin    r_in  0     308f
+
+* Section B's x- stack at a_in
+* A second replica, its own input left still, drives a_in from its x-
+* output, so a_in sees the stack that drives it in the closed loop as b_in
+* sees section A's x+. Vdrive reads the stack's share of the test current.
+Xdrive  d_in d_pin d_nin d_xp d_xn d_xo vref vctl bias vdd 0 kq_allpass
+Vdrive  d_xn  a_in  0
+Rdxp    d_xp  half  20k
+Rdxo    d_xo  half  1k
+
+* Spare outputs into the detector and its replica, as in the closed macro
+Xpeak   a_xn  itarget vdig vpk  vset  bias vdd 0 kq_peak
+Xpeakr  b_xp  0       vdig vpk2 vset2 bias vdd 0 kq_peak
+
+* Outputs into 1 kOhm
 Rlai    a_xo  lai   1k
 Vlai    lai   half  0
 Rlbq    b_xo  lbq   1k
@@ -131,7 +147,11 @@ while $count < 40
   else
     ac dec 200 300k 3meg
   end
-  let loopgain = i(vret)
+  * The loop gain is the current into the replica over the current into
+  * section A, which is the test current less the x- stack's share. The
+  * stack at b_out is already in the loop, so a ratio to the test current
+  * alone would count it twice.
+  let loopgain = i(vret)/(1 + i(vdrive))
   let loopphase = 180/pi*cph(loopgain)
   meas ac fzero when loopphase=0 fall=1
   set fz = "$&fzero"
@@ -229,14 +249,15 @@ while $count < 40
 
           * FVF input impedance at 1 MHz under the section's own drive, at
           * code 63, where every bank unit is switched to nin, so the test
-          * current less R's current enters nin. R's current comes from the
-          * lone R. Section B's C current takes section A's admittance, since
-          * both run at the same code. The p and n inputs couple through vb,
-          * so n reads about 20 % below a drive at nin alone.
+          * current and the x- stack's current, less R's current, enter nin.
+          * R's current comes from the lone R. Section B's C current takes
+          * section A's admittance, since both run at the same code. The p and
+          * n inputs couple through vb, so n reads about 20 % below a drive at
+          * nin alone.
           ac lin 1 1meg 1meg
           let rr = -1/i(vpr)
           let ira = (v(a_in) - v(xcore.a_pin))/rr
-          let ica = 1 - ira
+          let ica = 1 + i(vdrive) - ira
           let yc = ica/(v(a_in) - v(xcore.a_nin))
           let irb = (v(ab) - v(xcore.b_pin))/rr
           let icb = (v(ab) - v(xcore.b_nin))*yc
