@@ -4,28 +4,25 @@ kaza-quad core AC, loop broken at section A input, core alone
 * ------------------------------------------------------------------------------
 .include $ROOT/cells/kq_allpass.spice
 .include $ROOT/cells/kq_trim_bank.spice
+.include $ROOT/cells/kq_bias.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bench bias
+* Supplies, reference and bias
 * ------------------------------------------------------------------------------
-* kq_bias is left out. bias comes from a PMOS diode as in kq_bias, and vref
-* from a source set to the level of kq_bias's replica branch, through the
-* 300 Ohm that the vref buffer may show at 1 MHz.
-Vdd     vdd     0     {vdd}
-Vdig    vdig    0     {vdd}
-Vhalf   half    0     {vdd/2}
-Ib      bias    0     10u
-XMPd    bias    bias  vdd   vdd  sg13_lv_pmos w=4u l=2u
-Cb      bias    vdd   2p
-Ir      vdd     vrep  10u
-XMR     vrep    vrep  vrs   0    sg13_lv_nmos w=10u l=1u
-XRr     vrs     0     0     rppd w=0.5u l=82.7u
-Vvref   vref_s  0     0.8
-Rvref   vref_s  vref  300
+* bias and vref come from kq_bias as in the closed macro. itarget, which
+* feeds the detector there, goes into 40 kOhm.
+Vdd     vdd     0       {vdd}
+Vdig    vdig    0       {vdd}
+Vhalf   half    0       {vdd/2}
+Iref    vdd     iref_s  10u
+Rref    vdd     iref_s  10meg
+Vrefm   iref_s  iref    0
+Xbias   iref vdig bias vref itarget vdd 0 kq_bias
+Rtgt    itarget 0       40k
 
 * vctl stands in for the amplitude loop, searched below for unity loop gain
-Vctl    vctl_s  0     0.6
-Rctl    vctl_s  vctl  10k
+Vctl    vctl_s  0       0.6
+Rctl    vctl_s  vctl    10k
 
 * ------------------------------------------------------------------------------
 * Code through kit buffers
@@ -71,8 +68,6 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
-let vrepv = v(vrep)
-alter vvref dc = $&vrepv
 
 * ------------------------------------------------------------------------------
 * Search state
