@@ -49,7 +49,8 @@ Xpeak   isense     itarget en vpk  vset  bias vdd 0 kq_peak
 Xrep    isense_rep 0       en vpk2 vset2 bias vdd 0 kq_peak
 Xota    vset vpk en vctl_ota bias vdd 0 kq_ota
 Xbias   iref en bias vref itarget vdd 0 kq_bias
-XW      iout qout isense vpk vset vctl en 0 kq_top_wires
+XW      iout qout isense isense_rep loop_a loop_b vpk vset vctl
++       vref bias itarget en 0 kq_top_wires
 
 * ------------------------------------------------------------------------------
 * Injection probe
