@@ -95,6 +95,17 @@ Vinjn   gate_n drv_n  dc     0      ac     0
 Iinjn   0      drv_n  dc     0      ac     0
 
 * ------------------------------------------------------------------------------
+* Wiring of the drawn core
+* ------------------------------------------------------------------------------
+* Section A's wiring at ap, an, pin and nin in the extracted core (signoff
+* extract of kq_core), each net's capacitors summed and taken to ground. The
+* copies above carry none of it.
+Cap     drv_p  0      45f                                  $ ap, 23 fF of it to an
+Can     drv_n  0      56f
+Cpin    pin    0      61f
+Cnin    nin    0      394f                                 $ nin, 207 fF to vss and 62 fF to the b5 bank net
+
+* ------------------------------------------------------------------------------
 * z node
 * ------------------------------------------------------------------------------
 XRz     z      vref   0      rppd   w=1u   l=43.1u         $ copy kq_allpass.XRz
