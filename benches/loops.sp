@@ -78,6 +78,7 @@ XM1p    drv_p  vb     pin    0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM
 XM2p    pin    gate_p 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM2p
 XM3p    p3     gate_p 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM3p
 XM4p    z      vb     p3     0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM4p
+XCap    drv_p  0      cap_cmim w=14.1u l=14.1u             $ copy kq_allpass.XCap
 Vinjp   gate_p drv_p  dc     0      ac     0
 Iinjp   0      drv_p  dc     0      ac     0
 
@@ -89,6 +90,7 @@ XM1n    drv_n  vb     nin    0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM
 XM2n    nin    gate_n 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM2n
 XM3n    n3     gate_n 0      0      sg13_lv_nmos w=6u l=3u $ copy kq_allpass.XM3n
 XM4n    nm     vb     n3     0      sg13_lv_nmos w=20u l=1u $ copy kq_allpass.XM4n
+XCan    drv_n  0      cap_cmim w=14.1u l=14.1u             $ copy kq_allpass.XCan
 XMPd    nm     nm     vdd    vdd    sg13_lv_pmos w=80u l=2u ng=8 $ copy kq_allpass.XMPd
 XMPc    z      nm     vdd    vdd    sg13_lv_pmos w=80u l=2u ng=8 $ copy kq_allpass.XMPc
 Vinjn   gate_n drv_n  dc     0      ac     0

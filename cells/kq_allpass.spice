@@ -105,11 +105,15 @@ XRb   vbx  vss  vss  rppd w=0.5u l=57.7u               $ 30 kOhm, 0.30 V at 10 u
 * ------------------------------------------------------------------------------
 * p input, flipped voltage follower
 * ------------------------------------------------------------------------------
+* The drawn core puts about 60 fF on pin and 390 fF on nin, which brings the
+* second pole of each FVF loop down near its crossover (44 degrees at tt and
+* 38 at ss for the n input). XCap and XCan make ap and an dominant.
 XMPp  ap   bias vdd  vdd  sg13_lv_pmos w=12u l=2u      $ 30 uA, 7 uA peak of Ip is 23 %
 XM1p  ap   vb   pin  vss  sg13_lv_nmos w=20u l=1u      $ follower, low VDSAT in the 0.18 V left by M2p
 XM2p  pin  ap   vss  vss  sg13_lv_nmos w=6u  l=3u      $ low overdrive, saturated at the 0.30 V of pin
 XM3p  p3   ap   vss  vss  sg13_lv_nmos w=6u  l=3u      $ Ib + Ip into z, matched to M2p
 XM4p  z    vb   p3   vss  sg13_lv_nmos w=20u l=1u      $ cascode as M1p, holds M3p at the VDS of M2p
+XCap  ap   vss       cap_cmim w=14.1u l=14.1u          $ 0.3 pF, ap dominant once nin carries its wiring
 
 * ------------------------------------------------------------------------------
 * n input, flipped voltage follower and PMOS mirror
@@ -119,6 +123,7 @@ XM1n  an   vb   nin  vss  sg13_lv_nmos w=20u l=1u      $ follower, as M1p
 XM2n  nin  an   vss  vss  sg13_lv_nmos w=6u  l=3u      $ as M2p
 XM3n  n3   an   vss  vss  sg13_lv_nmos w=6u  l=3u      $ Ib + In, matched to M2n
 XM4n  nm   vb   n3   vss  sg13_lv_nmos w=20u l=1u      $ cascode as XM4p
+XCan  an   vss       cap_cmim w=14.1u l=14.1u          $ as XCap
 XMPd  nm   nm   vdd  vdd  sg13_lv_pmos w=80u l=2u ng=8 $ wide and long, XMPc keeps its ro at the ss peak of z
 XMPc  z    nm   vdd  vdd  sg13_lv_pmos w=80u l=2u ng=8 $ Ib + In out of z, so Iz = In - Ip
 

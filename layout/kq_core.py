@@ -54,6 +54,8 @@ PAD        = 290    # Metal1 around a Via1
 PAD_STACK  = 390    # Metal3 and Metal4 pads of a stack (min area)
 TAP_EVERY  = 14000  # substrate and well ties along a row (LU.a, LU.b at 20 um)
 CHANNEL    = 500    # device edge to the first track
+CAP_REACH  = 1500   # plate edge to the stacks of a lone MIM
+CAP_DROP   = -1100  # their height, below the plate
 
 # Cut size, lower and upper enclosure for each cut
 CUT_RULES = {
@@ -157,7 +159,7 @@ class Kit:
     """One PCell variant per parameter set, created one at a time."""
 
     def __init__(self, layout):
-        self.layout, self.cells = layout, {}
+        self.layout, self.cells, self.plated = layout, {}, {}
 
     def get(self, name, **params):
         key = (name, *sorted(params.items()))
@@ -238,6 +240,32 @@ def res_item(kit, name, nets, w, l):
                 [(nets[0], width // 2, -430, "down"), (nets[1], width // 2, length + 430, "up")], margin=200)
 
 
+def cap_item(kit, device):
+    """A lone cap_cmim with both plates brought down to Metal1 below its bottom edge."""
+    w, l = device.um("w"), device.um("l")
+    mim = kit.get("cmim", w=um(w), l=um(l))
+    plate = mim.bbox()
+    width, height = plate.width(), plate.height()
+    if (w, l) not in kit.plated:
+        cell = kit.layout.create_cell(f"kq_cmim_{nm(w)}x{nm(l)}")
+        canvas = Canvas(kit.layout, cell)
+        canvas.place(mim, -plate.left, -plate.bottom)
+
+        # bottom plate: Metal5 tab down to a stack
+        canvas.box("Metal5", CAP_REACH - 400, CAP_DROP - 300, CAP_REACH + 400, 0)
+        canvas.via("Metal1", "Metal5", CAP_REACH, CAP_DROP)
+
+        # top plate: TopMetal1 strap past the plate edge onto a TopVia1 and a
+        # Metal5 island of its own, then a stack
+        x = width - CAP_REACH
+        canvas.box("TopMetal1", x - 820, CAP_DROP - 820, x + 820, -plate.bottom + 2000)
+        canvas.via("Metal1", "TopMetal1", x, CAP_DROP)
+        kit.plated[(w, l)] = cell
+    top, bottom = device.nodes[:2]
+    return Item("cap", device.name, kit.plated[(w, l)], width, height, CAP_DROP - 820,
+                [(bottom, CAP_REACH, CAP_DROP, "down"), (top, width - CAP_REACH, CAP_DROP, "down")])
+
+
 def tap_item(kit, kind, net):
     cell = kit.get(kind, w="1u", l="1u")
     return Item(kind, kind, cell, 1000, 1240 if kind == "ntap1" else 1000, -240, [(net, 500, 970, "up")])
@@ -263,9 +291,9 @@ class Block:
     def __init__(self, canvas):
         self.canvas, self.rows = canvas, []
 
-    def add_row(self, items, tap=None, kit=None):
+    def add_row(self, items, tap=None, kit=None, groups=()):
         if tap:
-            items = with_taps(kit, items, tap)
+            items = with_taps(kit, items, tap, groups)
         x = 0
         for previous, item in zip([None, *items], items):
             if previous:
@@ -366,19 +394,26 @@ def merge_pads(xs):
     return pads
 
 
+# Track and spine order. xo takes the first and x+ the last, so that no output
+# lies beside another. Next to each other, xo would couple in phase into x+ and
+# in antiphase into x-, which unbalances A against B.
+TRACK_ORDER = {"xo": (0,), "xp": (2,)}
+
+
 def ordered(nets):
-    """Nets in track order. xo takes the first track and spine and x+ the last,
-    so that no output lies beside another. Next to each other, xo would couple
-    in phase into x+ and in antiphase into x-, which unbalances A against B."""
-    return sorted(set(nets), key=lambda net: ({"xo": 0, "xp": 2}.get(net, 1), net))
+    return sorted(set(nets), key=lambda net: (TRACK_ORDER.get(net, (1,)), net))
 
 
-def with_taps(kit, items, kind):
-    """Ties at both ends and every TAP_EVERY along the row, at symmetric places."""
+def with_taps(kit, items, kind, groups=()):
+    """Ties at both ends and every TAP_EVERY along the row. A tie inside a
+    mirrored group, given as (first, last + 1) item indices, gets a twin at the
+    mirror place, so that the group's centroids stay on its centre."""
     net = "vdd" if kind == "ntap1" else "vss"
     length = sum(item.width + 800 for item in items)
     count = max(1, math.ceil(length / TAP_EVERY))
-    places = sorted({round(j * len(items) / count) for j in range(count + 1)})
+    places = {math.floor(j * len(items) / count + 0.5) for j in range(count + 1)}
+    for start, end in groups:
+        places |= {start + end - place for place in places if start < place < end}
     result = []
     for index, item in enumerate(items + [None]):
         if index in places:
@@ -403,19 +438,35 @@ def interleave(counts):
     return order
 
 
+def members(devices, name):
+    """The devices that one name of the placement stands for. NAME* is every NAME0, NAME1, ... of the netlist."""
+    if not name.endswith("*"):
+        return [name] if name in devices else []
+    stem = name[:-1]
+    found = [n for n in devices if re.fullmatch(re.escape(stem) + r"\d+", n)]
+    return sorted(found, key=lambda n: int(n[len(stem):]))
+
+
 def mirrored_group(kit, devices, names, split, nets_of):
-    """Single-finger pieces, the second half a mirror image of the first, so every centroid is the group's centre."""
-    pieces, half = {}, {}
+    """Single-finger pieces, the second half a mirror image of the first, so every centroid is the group's centre.
+
+    The units of a NAME* family share their slots in the interleave as one
+    device would, and take them in turn."""
+    pieces, half, turns = {}, {}, {}
     for name in names:
-        device = devices[name]
-        count = device.count("ng") * split
-        if count % 2:
-            sys.exit(f"kq_core.py: {name} has {count} pieces, which cannot be mirrored about the group's centre")
-        pieces[name] = (device.um("w") / count, count)
-        half[name] = count // 2
-    order = interleave(half)
-    items = [mos_item(kit, devices[n], nets_of(n), pieces[n][0], 1) for n in order]
-    items += [mos_item(kit, devices[n], nets_of(n), pieces[n][0], 1, mirror=True) for n in reversed(order)]
+        share = {}
+        for unit in members(devices, name):
+            device = devices[unit]
+            count = device.count("ng") * split
+            if count % 2:
+                sys.exit(f"kq_core.py: {unit} has {count} pieces, which cannot be mirrored about the group's centre")
+            pieces[unit] = device.um("w") / count
+            share[unit] = count // 2
+        half[name] = sum(share.values())
+        turns[name] = iter(interleave(share))
+    order = [next(turns[name]) for name in interleave(half)]
+    items = [mos_item(kit, devices[n], nets_of(n), pieces[n], 1) for n in order]
+    items += [mos_item(kit, devices[n], nets_of(n), pieces[n], 1, mirror=True) for n in reversed(order)]
     return items
 
 
@@ -424,32 +475,38 @@ def mirrored_group(kit, devices, names, split, nets_of):
 # ------------------------------------------------------------------------------
 # One section is drawn once. Section A is placed as drawn and section B as its
 # mirror image, so the two match by construction. Rows run bottom up; each
-# group is ("single", names), ("mirror", names, pieces per finger) or ("res", names).
-# A "fold" group is a mirrored group on two rows, the upper one the lower
-# turned half a turn, so each device is common-centroid in both directions.
+# group is ("single", names), ("mirror", names, pieces per finger), ("res", names)
+# or ("cap", names). A "fold" group, ("fold", names, pieces per finger, rows),
+# is a mirrored group laid row by row over rows of its own, so the upper half
+# is the lower turned half a turn and each device is common-centroid in both
+# directions. NAME* stands for the units NAME0, NAME1, ... of the netlist.
 
 SECTION_ROWS = [
     ("ptap1", [("single", ["XS0", "XS1", "XS2", "XS3", "XS4", "XS5"])]),
-    ("ptap1", [("res", ["XRb", "XRz", "XRd", "XRta", "XRtb", "XRl"])]),
-    ("ptap1", [("single", ["XMta"]), ("mirror", ["XMa", "XMb"], 1), ("single", ["XMtb", "XMb1"])]),
+    ("ptap1", [("res", ["XRb", "XRz", "XRd", "XRta", "XRtb", "XRl"]), ("cap", ["XCap", "XCan"])]),
+    ("ptap1", [("single", ["XMta"]), ("mirror", ["XMa", "XMb"], 1), ("single", ["XMtb", "XMb1"]),
+               ("single", ["XMXk", "XMYk", "XMOk", "XMKc", "XMKd", "XMLc"])]),
     ("ptap1", [("single", ["XM1p"]), ("mirror", ["XM2p", "XM3p"], 2), ("single", ["XM4p", "XM1n"]),
                ("mirror", ["XM2n", "XM3n"], 2), ("single", ["XM4n"])]),
-    ("ptap1", [("single", ["XMXk", "XMYk", "XMOk", "XMKc", "XMKd", "XMLc"])]),
-    ("ptap1", [("fold", ["XMN1", "XMN2", "XMXn", "XMYn", "XMOn"], 2)]),
-    ("ntap1", [("fold", ["XML1", "XML2", "XMC1", "XMC2", "XMXp", "XMYp", "XMOp"], 2)]),
-    ("ntap1", [("single", ["XMPb", "XMPp", "XMPn", "XMPk", "XMPl"]), ("mirror", ["XMPd", "XMPc"], 1)]),
+    ("ntap1", [("single", ["XMPp", "XMPb", "XMPk", "XMPl", "XMPn"]), ("mirror", ["XMPd", "XMPc"], 1)]),
+    ("ptap1", [("fold", ["XMN1", "XMN2", "XMXn", "XMYn", "XMOn"], 2, 3)]),
+    ("ntap1", [("fold", ["XML1", "XML2", "XMC1", "XMC2", "XMXp", "XMYp", "XMOp"], 2, 3)]),
 ]
 
 # Section nets that leave the section cell
 SECTION_PORTS = ["pin", "nin", "xp", "xn", "xo", "vref", "vctl", "bias", "vdd", "vss",
                  "b0", "b1", "b2", "b3", "b4", "b5", "code0", "code1", "code2", "code3", "code4", "code5"]
 
+# Fixed C units of kq_allpass, which go to the shared array. Any other
+# cap_cmim of the section is drawn in the section.
+FIXED_UNIT = r"XC_\d+"
+
 
 def section_devices(allpass, bank):
-    """Transistors and local resistors of one section with section nets; XR and XC go to the shared arrays."""
+    """Devices of one section with section nets; XR and the fixed C units go to the shared arrays."""
     devices = {}
     for name, device in allpass.items():
-        if device.model != "cap_cmim" and not re.fullmatch(r"XR\d*", name):
+        if not re.fullmatch(r"XR\d*", name) and not re.fullmatch(FIXED_UNIT, name):
             devices[name] = device
     rename = {"top": "in", "bot": "nin"}
     for name, device in bank.items():
@@ -460,6 +517,8 @@ def section_devices(allpass, bank):
 
 def check_bodies(devices):
     for device in devices.values():
+        if device.model == "cap_cmim":
+            continue
         body = device.nodes[3] if device.model.startswith("sg13_lv") else device.nodes[2]
         wanted = "vdd" if device.model == "sg13_lv_pmos" else "vss"
         if body != wanted:
@@ -471,31 +530,43 @@ def draw_section(layout, kit, devices, placed):
     canvas = Canvas(layout, cell)
     block = Block(canvas)
     for tap, groups in SECTION_ROWS:
-        items = []
+        items, mirrored = [], []
         for group in groups:
             kind, names = group[0], group[1]
-            missing = [name for name in names if name not in devices]
+            missing = [name for name in names if not members(devices, name)]
             if missing:
                 sys.exit(f"kq_core.py: the placement names {', '.join(missing)}, which the netlists do not hold")
+            units = [unit for name in names for unit in members(devices, name)]
             if kind == "single":
-                for name in names:
+                for name in units:
                     device = devices[name]
                     items.append(mos_item(kit, device, device.nodes[:3], device.um("w"), device.count("ng")))
             elif kind in ("mirror", "fold"):
+                first = len(items)
                 items += mirrored_group(kit, devices, names, group[2], lambda n: devices[n].nodes[:3])
+                mirrored.append((first, len(items)))
+            elif kind == "cap":
+                for name in units:
+                    if devices[name].model != "cap_cmim":
+                        sys.exit(f"kq_core.py: {name} is placed as a capacitor but is a {devices[name].model}")
+                    items.append(cap_item(kit, devices[name]))
             else:
-                for name in names:
+                for name in units:
                     device = devices[name]
                     items.append(res_item(kit, name, device.nodes[:2], device.um("w"), device.um("l")))
-            placed.update(names)
-        if any(group[0] == "fold" for group in groups):
+            placed.update(units)
+        folds = [group for group in groups if group[0] == "fold"]
+        if folds:
             if len(groups) != 1:
-                sys.exit("kq_core.py: a folded group must have its two rows to itself")
-            half = len(items) // 2
-            block.add_row(items[:half], tap, kit)
-            block.add_row(items[half:], tap, kit)
+                sys.exit("kq_core.py: a folded group must have its rows to itself")
+            count = folds[0][3]
+            if len(items) % count:
+                sys.exit(f"kq_core.py: {len(items)} pieces of {', '.join(folds[0][1])} do not fill {count} equal rows")
+            size = len(items) // count
+            for row in range(count):
+                block.add_row(items[row * size:(row + 1) * size], tap, kit, [(0, size)])
         else:
-            block.add_row(items, tap, kit)
+            block.add_row(items, tap, kit, mirrored)
     spines = block.draw(-1500, set(SECTION_PORTS))
     return cell, block, spines
 
@@ -830,9 +901,11 @@ def build(gds_path):
         drops.append((core_net, x, "spine"))
 
     # capacitor units of section A, mirrored for B
-    fixed = [d for d in allpass.values() if d.model == "cap_cmim"]
+    fixed = [d for name, d in allpass.items() if re.fullmatch(FIXED_UNIT, name)]
     units = [d for d in bank.values() if d.model == "cap_cmim"]
     for device in fixed + units:
+        if device.model != "cap_cmim":
+            sys.exit(f"kq_core.py: {device.name} is a {device.model}; the array holds cap_cmim units only")
         if (device.um("w"), device.um("l")) != (7.3, 7.3):
             sys.exit(f"kq_core.py: {device.name} is no 7.3 um unit; the array holds equal units only")
     if any(d.nodes[:2] != ["in", "nin"] for d in fixed):
