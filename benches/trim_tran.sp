@@ -14,9 +14,11 @@ kaza-quad trim transient of the whole macro at one code
 Vdd     vdd     0  {vdd}
 Vdig    vdig    0  {vdd}
 Vhalf   half    0  {vdd/2}
+* The reference pin carries 5 pF. With 1 pF the run at code 24, tt, stopped
+* with 'timestep too small' at iref_s 1.2 us after enable.
 Iref    vdd     iref_s  10u
 Rref    vdd     iref_s  10meg
-Cref    iref_s  0       1p
+Cref    iref_s  0       5p
 Vrefm   iref_s  iref    0
 
 * ------------------------------------------------------------------------------
