@@ -51,7 +51,7 @@ XR1     in     r1     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR1
 XR2     r1     r2     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR2
 XR3     r2     r3     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR3
 XR4     r3     pin    0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR4
-XC      in     nin    cap_cmim w=63.2u l=63.2u             $ area of kq_allpass's 75 fixed units
+XC      in     nin    cap_cmim w=62.4u l=62.4u             $ area of kq_allpass's 73 fixed units
 Xbank   in     nin    code5  code4  code3  code2  code1  code0  0      kq_trim_bank
 Cin     in     0      30f
 

@@ -14,10 +14,11 @@ XR1   in   r1   vss  rppd w=1u l=15.2u                 $ 16 kOhm in all, 60.8 sq
 XR2   r1   r2   vss  rppd w=1u l=15.2u                 $ second segment of XR
 XR3   r2   r3   vss  rppd w=1u l=15.2u                 $ third segment of XR
 XR4   r3   pin  vss  rppd w=1u l=15.2u                 $ fourth segment of XR
-* The fixed C is 75 bank units (80 fF each, 6.0 pF), so that it shares one
-* common-centroid array with both trim banks. The drawn core adds about 0.6 pF
-* at in, most of it on the open bank nets, so 75 units trim the extracted core
-* near code 25 at tt, where 83 units did on the schematic.
+* The fixed C is 73 bank units (80 fF each, 5.84 pF), so that it shares one
+* common-centroid array with both trim banks. The drawn core adds about 0.3 pF
+* at in and more on the open bank nets, so 73 units trim the extracted core
+* near code 25 at tt, where 83 units did on the schematic. XCap and XCan
+* lowered f0 by two codes, so two units were taken out.
 XC_0   in   nin       cap_cmim w=7.3u l=7.3u
 XC_1   in   nin       cap_cmim w=7.3u l=7.3u
 XC_2   in   nin       cap_cmim w=7.3u l=7.3u
@@ -91,8 +92,6 @@ XC_69  in   nin       cap_cmim w=7.3u l=7.3u
 XC_70  in   nin       cap_cmim w=7.3u l=7.3u
 XC_71  in   nin       cap_cmim w=7.3u l=7.3u
 XC_72  in   nin       cap_cmim w=7.3u l=7.3u
-XC_73  in   nin       cap_cmim w=7.3u l=7.3u
-XC_74  in   nin       cap_cmim w=7.3u l=7.3u
 
 * ------------------------------------------------------------------------------
 * Follower gate bias

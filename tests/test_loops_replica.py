@@ -15,13 +15,13 @@ CELLS = {
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-# Loop devices that the bench must hold. The fixed C of kq_allpass is 75
+# Loop devices that the bench must hold. The fixed C of kq_allpass is 73
 # repeated units, which the bench holds as one plate of their area.
 REQUIRED = {
     "kq_allpass": [
         "XR1", "XR2", "XR3", "XR4", "XMPb", "XMb1", "XRb",
         "XMPp", "XM1p", "XM2p", "XM3p",
-        "XMPn", "XM1n", "XM2n", "XM3n", "XMPd", "XMPc",
+        "XMPn", "XM1n", "XM2n", "XM3n", "XMPd", "XMPc", "XCap", "XCan",
     ],
     "kq_bias": [
         "XRi", "XMIc", "XMIm", "XMPr", "XMR", "XRr",
