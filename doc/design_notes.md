@@ -332,3 +332,78 @@ flow/run_flow.sh runs ORFS's stock flow on kq_ctrl into build/flow with the slow
 ## 25 Second circuit fault
 
 tests/faults/code_bus_reversed.patch hands the code bus to the core in reverse bit order in kq_top. The model's block simulations run kq_core alone and do not see it, while the whole macro's transistors run at the reversed code. One run of the model bench at tt on a copy with the patch applied (`signoff sim signoff/kaza_quad.toml model --corner tt`) searched code 25 on the model (0.99723 MHz), and the transistors, running at code 38, gave 0.90396 MHz, so model.freq_agreement_pct read 10.32 % against 2 %. temp_drift_pct (1.48 %) and the fit did not move. A code whose bits read the same in both orders (0, 12, 18, 30, 33, 45, 51 or 63) would hide the slip, and none of the three corners trims to one.
+
+## 26 Quadrature benches loaded as the closed loop
+
+section_ac loaded the spare outputs with 20 kOhm, drove a_in from the test source alone while b_in saw section A's x+ stack, and gave its replica section none of the drawn core's wiring. core_ac took bias from a bench PMOS diode and vref from a source through 300 Ohm (design review R31). Now section_ac loads a_xn and b_xp with kq_peak and its replica as kq_top does, a_in with the x- output stack of a second kq_allpass replica (Vdrive reads its current), and the replica at b_out with 308 fF, the sum of every capacitor on a_in in the extracted core. The loop gain is the current into the replica over the current that enters section A, i(vret)/(1 + i(vdrive)), because a ratio to the test current alone would count section B's stack twice. core_ac takes bias and vref from kq_bias, read in with an .include, because a listed cell without a layout fails every row of an analog configuration whose bench holds it. kq_top's wire loads gained 70 fF on loop_a and loop_b (350 um across the core at 0.2 fF/um), 30 fF on isense_rep as on isense, 40 fF on vref and itarget and 60 fF on bias (R32).
+
+The figures below come from `signoff sim signoff/kaza_quad.toml section_ac --corner tt --samples 0` and `signoff sim signoff/kq_core.toml core_ac --corner tt --samples 0` on the extracted core, one change at a time.
+
+| Step | Code | Zero-phase frequency at code 0 against the search | I-to-Q angle | Amplitude match |
+|---|---|---|---|---|
+| section_ac before | 24 | -23.54 % | 90.584 deg | 0.050 % |
+| detectors on the spare outputs | 25 | -23.03 % | 90.443 deg | 0.177 % |
+| x- stack at a_in, loop gain over the current into A | 25 | -22.98 % | 90.473 deg | 0.082 % |
+| 308 fF on the replica (kept) | 25 | -22.97 % | 90.482 deg | 0.081 % |
+| x- stack, loop gain over the test current (not kept) | 25 | -22.79 % | 90.616 deg | 0.417 % |
+| core_ac before | 25 | | 90.644 deg | 0.180 % |
+| core_ac with kq_bias | 24 | | 90.584 deg | 0.050 % |
+
+The detectors move the zero-phase frequency by 0.51 %, close to the 0.59 % measured before with a detector copy. The code search lands near 1 MHz each time, so the shift shows in the pull at code 0. With 20 samples at tt the loaded bench reads 90.22 to 90.80 deg and at most 2.47 % (sample 4). The sign-off run on the final core (`signoff run signoff/kaza_quad.toml --only spec`) read at most 2.18 % amplitude match at every corner (ff sample 13), so amp_match_mismatch is met again and left signoff/pending. section_ac does not yet carry the 70 fF of the loop nets, and neither core_ac nor model_ac has a stack at a_in or wiring on its replica.
+
+## 27 FVF loop margin with the drawn core's wiring
+
+The loops bench copies the FVF devices and never saw the drawn core's routing (design review R32). With each net's extracted capacitance added to the nodes it breaks (45 fF at ap, 56 fF at an, 61 fF at pin, 394 fF at nin), the worst margin fell from 65.9 to 44.3 deg at tt, 38.4 deg at ss and 54.3 deg at ff (`signoff sim signoff/kaza_quad.toml loops`), against the 45 deg of the loop_stability row. The n loop crosses near 60 MHz, where in follows nin through the 6 pF, so the load on nin brings the loop's second pole down near its crossover. With ap and an alone loaded the margin rose to 68.9 deg. A capacitor from each of ap and an to vss makes that node dominant.
+
+| Added at ap and an | tt | ss | ff |
+|---|---|---|---|
+| none | 44.3 | 38.4 | 54.3 |
+| 150 fF (ideal, in the bench only) | 55.1 | 49.8 | 63.1 |
+| 300 fF (ideal, in the bench only) | 62.9 | 58.1 | 69.3 |
+| XCap and XCan, 14.1 um cap_cmim in kq_allpass | 62.95 | 59.55 | 68.25 |
+
+The capacitors are drawn in the section's resistor row. In a sign-off run with them (`signoff run signoff/kaza_quad.toml --only spec`) every row held except the trim at tt (entry 29), and the FVF input resistance moved from 168 to 347 Ohm to 163 to 334 Ohm. The trim landed at codes 23, 6 and 47 at tt, ss and ff against 25, 8 and 50 before, so two of the 75 fixed C units were taken out. With both changes the core is 175780 um2, against 177020 um2 before (`signoff run signoff/kq_core.toml`).
+
+## 28 Half the loop current and regulated FVF inputs, not kept
+
+Two changes to the allpass sections were reviewed (design review, section 3) and built on the schematic core, outside signoff, in scratch copies of the project: C, half the loop current (5 uA peak) with xo at ten times the pair difference from ten unit copies of the pair load and of the NMOS diode, and the detector's copy at 2:5 so that vpk, vset and kq_ota's thresholds keep their levels; and A, a common-source gain stage on each follower gate, 2/2 um on 2.5 uA from the bias line with 0.5 pF from its output to vss, so that the input rests at the stage's VGS. Neither is in the design, because neither kept the start-up and amplitude-loop rows met.
+
+Open loop, C did what the plan expected. section_hd at the section's own code and unity-gain vctl (5 uA drive) read as below, against the design of entry 15 (10 uA drive, tt: z -50.5/-65.0, x+ -49.8/-44.0, xo -50.2/-44.2 dBc, pair modulation 0.49).
+
+| Design | Corner | HD2 / HD3 at z | at x+ | at x- | at xo | pair modulation |
+|---|---|---|---|---|---|---|
+| C | tt | -57.1 / -78.2 | -51.6 / -55.9 | -54.1 / -56.5 | -52.8 / -56.3 | 0.25 |
+| C | ss | -57.0 / -77.1 | -51.8 / -49.8 | -51.7 / -50.3 | -49.0 / -50.0 | 0.35 |
+| C | ff | -43.3 / -60.8 | -40.4 / -70.5 | -47.0 / -71.4 | -46.4 / -63.3 | 0.20 |
+| C and A | tt | -51.2 / -76.2 | -52.1 / -55.2 | -63.3 / -55.8 | -52.3 / -55.6 | 0.26 |
+| C and A | ss | -56.3 / -73.7 | -54.2 / -50.2 | -54.1 / -50.7 | -50.4 / -50.4 | 0.34 |
+| C and A | ff | -43.2 / -64.9 | -40.0 / -62.4 | -48.0 / -64.3 | -45.4 / -61.1 | 0.23 |
+| A alone | ff | -37.1 / -54.3 | -32.8 / -48.9 | -39.1 / -51.5 | | |
+
+A read 20, 15 and 28 Ohm at 1 MHz at tt, ss and ff without XCg, and 45, 34 and 60 Ohm with it. Without it, a step into the n input rang, as design review R34 found. Its input rests at 0.34, 0.40 and 0.28 V, and the loops bench, broken at the M2 and M3 gates with the drawn core's wiring, read 61.0, 59.5 and 64.8 deg.
+
+The second harmonic at ff comes from section A's x+ output into section B, the path of design review R33. x+ reads 7 to 8 dB worse than x- in both designs. With x+ held at a fixed 0.28 V instead of the replica input, its HD2 fell from -40.0 to -44.1 dBc, so about half comes from the stack's headroom under the next input's swing and half from the x+ path itself (d2 and c1 carry the xo units). A 1.4/2 um gain stage, which raises the input's rest by about 30 mV, made z worse (-38.8 dBc), and dummy gate loads on d1 and c2 made x+ worse (-38.6 dBc).
+
+Closed loop, the THD improved at every corner but the amplitude loop no longer held its rows. The attempts are below, each run with `osc` and `agc` on the schematic core at a fixed code.
+
+| Attempt | Change | THD tt / ss / ff (dBc) | Overshoot, settling at tt | agc margin at tt |
+|---|---|---|---|---|
+| 1 | C | -48.9 / -44.8 / -40.7 | 58.8 %, 52.6 us (ss: ripple 13.5 %) | not run |
+| 2 | C and A | -49.6 / not run / -40.1 | 79.3 %, 64.5 us (ff: 140 %) | 39.9 deg at 49 kHz |
+| 3 | C and A, 100 kOhm and 20 pF on the bias line, an offset source in kq_peak, detector and ripple capacitors at a quarter, integrating capacitor doubled | -52.5 / no sustained figure / -42.3 | 18.1 %, 39.7 us (ff: 44 %, 65.9 us, ripple 4.0 %) | 34.9 deg at 73 kHz (ff 18.2 deg) |
+| A alone | A at 10 uA | -44.8 / not run at its code / -33.7 | 44.9 % (ff 56.8 %) | 66.6 deg at 43 kHz |
+
+Three causes were found by reading vctl, vpk, vset, c and the window latch in the runs.
+- The enable edge starts an oscillation of about 8 uA of loop current while the input nodes charge and the tails turn on. At 10 uA this was 80 % of the set point. At 5 uA it is 160 %, so xo reads 82 uA before the loop acts, and the overshoot row fails on the kick alone. Holding vctl empty for 1.5 us after enable moved the kick to the moment the tails turned on (101 uA). Slowing the whole bias line (100 to 200 kOhm with 10 to 20 pF) removed it.
+- A's x- output carries 0.65 to 0.95 uA of DC at the detector's input level. Through the 2:5 copy the detector rests at vpk 0.15 V without oscillation, a third of vset and above ht (0.087 V), so the preset window closes at once with c short of pc, and c then winds up for 15 us before the amplitude grows. A 0.33 uA source at the detector's n node, a series pair as the other standing sources, let the window open normally at tt in attempt 3. A single device of the same size sourced 0.65 uA and raised the floor to 0.23 V.
+- At half the swing the pair compresses the envelope about four times less. The amplitude plant is then close to an integrator, and the tone table of attempt 2 fits a plant pole near 3.8 kHz. The margin fell from 64 deg (extracted core, sign-off run) to 40 deg (schematic, attempt 2). A lower integrator zero and faster detector poles bought margin but slowed the settling tail past 40 us.
+
+The detector's floor and the window's release are the same mechanism as design review R29 and are the first thing to fix before C is tried again. The amplitude loop then needs a controller whose margin does not rest on the pair's compression. Trials of attempt 3 that softened the bias line also moved the agc bench's low-frequency phase to -177 deg while the osc envelope settled without ringing, so the bench's reading of that loop was not trusted either way.
+
+## 29 Trim transient stopped at the enable edge
+
+In a sign-off run of the final design the trim bench at tt gave no figure: its run at code 24 stopped with 'timestep too small' at iref_s 1.2 us after enable. The same deck ran through with 5 pF on the reference pin instead of 1 pF, and with a 5 ns largest step, and stopped again as it was. The trim deck now has 5 pF on the reference pin.
+
+## 30 Crossings on the extracted core
+
+The two crossings in signoff/pending were run again on the design with XCap and XCan and the loaded benches, before two fixed C units were taken out (entry 27), now on the extracted core. At ff, 85 C and 1.14 V with bcs passives (`signoff sim signoff/kaza_quad.toml osc --corner ff --at vdd=1.14`) the bench still gives no figure: after each enable the envelope sags to 6.7 uA, grows again, peaks at 53.6 uA against 45.1 uA settled and comes within 1 % only 69 us after the second enable, read from the run's waveform file in 1 us windows. With wcs passives (the osc command pointed at the same header with res_wcs and cap_wcs, outside signoff) it reads code 4, 50.4 uA, THD -34.0 dBc, overshoot 0.8 %, settling 29.2 us and 0.78 mA, against -30.6 dBc on the schematic core before. Both causes are those of entries 13 and 18, and both crossings stay in signoff/pending.
