@@ -438,33 +438,17 @@ def interleave(counts):
     return order
 
 
-def members(devices, name):
-    """The devices that one name of the placement stands for. NAME* is every NAME0, NAME1, ... of the netlist."""
-    if not name.endswith("*"):
-        return [name] if name in devices else []
-    stem = name[:-1]
-    found = [n for n in devices if re.fullmatch(re.escape(stem) + r"\d+", n)]
-    return sorted(found, key=lambda n: int(n[len(stem):]))
-
-
 def mirrored_group(kit, devices, names, split, nets_of):
-    """Single-finger pieces, the second half a mirror image of the first, so every centroid is the group's centre.
-
-    The units of a NAME* family share their slots in the interleave as one
-    device would, and take them in turn."""
-    pieces, half, turns = {}, {}, {}
+    """Single-finger pieces, the second half a mirror image of the first, so every centroid is the group's centre."""
+    pieces, half = {}, {}
     for name in names:
-        share = {}
-        for unit in members(devices, name):
-            device = devices[unit]
-            count = device.count("ng") * split
-            if count % 2:
-                sys.exit(f"kq_core.py: {unit} has {count} pieces, which cannot be mirrored about the group's centre")
-            pieces[unit] = device.um("w") / count
-            share[unit] = count // 2
-        half[name] = sum(share.values())
-        turns[name] = iter(interleave(share))
-    order = [next(turns[name]) for name in interleave(half)]
+        device = devices[name]
+        count = device.count("ng") * split
+        if count % 2:
+            sys.exit(f"kq_core.py: {name} has {count} pieces, which cannot be mirrored about the group's centre")
+        pieces[name] = device.um("w") / count
+        half[name] = count // 2
+    order = interleave(half)
     items = [mos_item(kit, devices[n], nets_of(n), pieces[n], 1) for n in order]
     items += [mos_item(kit, devices[n], nets_of(n), pieces[n], 1, mirror=True) for n in reversed(order)]
     return items
@@ -479,7 +463,7 @@ def mirrored_group(kit, devices, names, split, nets_of):
 # or ("cap", names). A "fold" group, ("fold", names, pieces per finger, rows),
 # is a mirrored group laid row by row over rows of its own, so the upper half
 # is the lower turned half a turn and each device is common-centroid in both
-# directions. NAME* stands for the units NAME0, NAME1, ... of the netlist.
+# directions.
 
 SECTION_ROWS = [
     ("ptap1", [("single", ["XS0", "XS1", "XS2", "XS3", "XS4", "XS5"])]),
@@ -533,12 +517,11 @@ def draw_section(layout, kit, devices, placed):
         items, mirrored = [], []
         for group in groups:
             kind, names = group[0], group[1]
-            missing = [name for name in names if not members(devices, name)]
+            missing = [name for name in names if name not in devices]
             if missing:
                 sys.exit(f"kq_core.py: the placement names {', '.join(missing)}, which the netlists do not hold")
-            units = [unit for name in names for unit in members(devices, name)]
             if kind == "single":
-                for name in units:
+                for name in names:
                     device = devices[name]
                     items.append(mos_item(kit, device, device.nodes[:3], device.um("w"), device.count("ng")))
             elif kind in ("mirror", "fold"):
@@ -546,15 +529,15 @@ def draw_section(layout, kit, devices, placed):
                 items += mirrored_group(kit, devices, names, group[2], lambda n: devices[n].nodes[:3])
                 mirrored.append((first, len(items)))
             elif kind == "cap":
-                for name in units:
+                for name in names:
                     if devices[name].model != "cap_cmim":
                         sys.exit(f"kq_core.py: {name} is placed as a capacitor but is a {devices[name].model}")
                     items.append(cap_item(kit, devices[name]))
             else:
-                for name in units:
+                for name in names:
                     device = devices[name]
                     items.append(res_item(kit, name, device.nodes[:2], device.um("w"), device.um("l")))
-            placed.update(units)
+            placed.update(names)
         folds = [group for group in groups if group[0] == "fold"]
         if folds:
             if len(groups) != 1:
