@@ -407,3 +407,7 @@ In a sign-off run of the final design the trim bench at tt gave no figure: its r
 ## 30 Crossings on the extracted core
 
 The two crossings in signoff/pending were run again on the design with XCap and XCan and the loaded benches, before two fixed C units were taken out (entry 27), now on the extracted core. At ff, 85 C and 1.14 V with bcs passives (`signoff sim signoff/kaza_quad.toml osc --corner ff --at vdd=1.14`) the bench still gives no figure: after each enable the envelope sags to 6.7 uA, grows again, peaks at 53.6 uA against 45.1 uA settled and comes within 1 % only 69 us after the second enable, read from the run's waveform file in 1 us windows. With wcs passives (the osc command pointed at the same header with res_wcs and cap_wcs, outside signoff) it reads code 4, 50.4 uA, THD -34.0 dBc, overshoot 0.8 %, settling 29.2 us and 0.78 mA, against -30.6 dBc on the schematic core before. Both causes are those of entries 13 and 18, and both crossings stay in signoff/pending.
+
+## 31 Second circuit fault out of the model bench's range
+
+In the CI run of the README's results table the planted fault code_bus_reversed (entry 25) was not caught. The model's code at tt is 25, which the reversed bus turns into 38, and the transistors there run below 0.86 MHz, so the model bench's transient holds only 8 whole cycles in its last 10.5 us and prints no figure. signoff counts a row without a figure as an error, not as the failure that the fault expects, although the same run failed model_agreement at ss (1.070 MHz for the model's code 8) and ff (1.221 MHz for code 50). Before the FVF compensation and the two fixed units taken out (entry 27), code 38 ran at 0.904 MHz and the bench gave 10.3 %. The fault stays in the configuration and in signoff/pending as not caught. A second slip of the same kind, code bits 3 and 2 crossed where the bus enters the core (tests/faults/code_bits_crossed.patch), runs the transistors at code 21 for 25 at tt and 4 for 8 at ss, inside the bench's range, and leaves ff at code 50, where both bits are 0.
