@@ -121,7 +121,7 @@ Other targets are listed below.
 | `make results` | every bench at every corner, then the table of section 3 |
 | `make gmid` | the gm/ID tables in doc/gmid |
 
-.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. On a clean clone with 8 cores the whole of it took 31 minutes (1885 s of wall time, 181 minutes of CPU time), of which the sign-off of signoff/kaza_quad.toml took 22 minutes for its rows and 8.7 minutes for three planted faults. The fault of crossed code bits was added after that run and reruns the model bench at each corner, about 17 CPU minutes more, so a machine with 2 cores needs about 100 minutes of CI's 120. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
+.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. On a clean clone with 8 cores the whole of it took 27 minutes (1639 s of wall time, 177 minutes of CPU time), of which the sign-off of signoff/kaza_quad.toml took 20 minutes for its rows and 7 minutes for its four planted faults. A machine with 2 cores therefore needs about 90 minutes of CI's 120. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own as well: every N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Both are rules of the kit's KLayout decks that signoff's drc check runs on every drawn layout, the main deck for the wide-line spacing and the maximal deck for LU.a to LU.c. The project writes no check that signoff makes, so no such script exists, and the drc check of signoff/kq_core.toml is what covers both rules on the core.
 

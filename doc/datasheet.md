@@ -69,77 +69,77 @@ The table below gives every row at each corner where it is judged, with the wors
 
 | Row | Corner | Limit | Figure | Unit | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| `freq_trimmed`<br>Frequency error after trim, 27 C, 1.2 V (transistors, extracted core) | tt (27 C, 1.2 V) | -1 to 1 | -0.3115 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss (27 C, 1.2 V) | -1 to 1 | -0.5181 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff (27 C, 1.2 V) | -1 to 1 | -0.4149 | % | extracted core, other blocks schematic | met | kaza_quad |
-| `freq_untrimmed`<br>Frequency error before trim, at the reset code, 27 C, 1.2 V, reported only | tt (27 C, 1.2 V) | no limit | -0.3115 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
-|  | ss (27 C, 1.2 V) | no limit | -14.97 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
-|  | ff (27 C, 1.2 V) | no limit | 18.52 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
-| `iq_phase`<br>I leads Q after trim, under mismatch (transistors, section AC bench) | tt | 88 to 92 | 90.91 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | 88 to 92 | 90.95 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | 88 to 92 | 91.17 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
-| `amp_match_mismatch`<br>I-to-Q amplitude match after trim, under mismatch (transistors, section AC bench) | tt | at most 3 | 2.422 (worst of 20 samples) | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 3 | 3.379 (worst of 20 samples) | % | extracted core, other blocks schematic | missed | kaza_quad |
-|  | ff | at most 3 | 2.64 (worst of 20 samples) | % | extracted core, other blocks schematic | met | kaza_quad |
+| `freq_trimmed`<br>Frequency error after trim, 27 C, 1.2 V (transistors, extracted core) | tt (27 C, 1.2 V) | -1 to 1 | 0.1043 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss (27 C, 1.2 V) | -1 to 1 | 0 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff (27 C, 1.2 V) | -1 to 1 | -0.2079 | % | extracted core, other blocks schematic | met | kaza_quad |
+| `freq_untrimmed`<br>Frequency error before trim, at the reset code, 27 C, 1.2 V, reported only | tt (27 C, 1.2 V) | no limit | 0.1043 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
+|  | ss (27 C, 1.2 V) | no limit | -14.51 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
+|  | ff (27 C, 1.2 V) | no limit | 18.81 | % | extracted core, other blocks schematic | reported (stretch) | kaza_quad |
+| `iq_phase`<br>I leads Q after trim, under mismatch (transistors, section AC bench) | tt | 88 to 92 | 90.79 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | 88 to 92 | 90.86 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | 88 to 92 | 91.11 (worst of 20 samples) | deg | extracted core, other blocks schematic | met | kaza_quad |
+| `amp_match_mismatch`<br>I-to-Q amplitude match after trim, under mismatch (transistors, section AC bench) | tt | at most 3 | 1.534 (worst of 20 samples) | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 3 | 2.313 (worst of 20 samples) | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 3 | 1.847 (worst of 20 samples) | % | extracted core, other blocks schematic | met | kaza_quad |
 | `amp_i`<br>I output amplitude into 1 kOhm, peak (transistors) | tt | 42.5 to 57.5 | 50.7 | uA | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | 42.5 to 57.5 | 51.51 | uA | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | 42.5 to 57.5 | 47.59 | uA | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | 42.5 to 57.5 | 51.5 | uA | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | 42.5 to 57.5 | 47.51 | uA | extracted core, other blocks schematic | met | kaza_quad |
 | `amp_q`<br>Q output amplitude into 1 kOhm, peak (transistors) | tt | 42.5 to 57.5 | 50.65 | uA | extracted core, other blocks schematic | met | kaza_quad |
 |  | ss | 42.5 to 57.5 | 51.45 | uA | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | 42.5 to 57.5 | 47.05 | uA | extracted core, other blocks schematic | met | kaza_quad |
-| `amp_match`<br>I-to-Q amplitude match (transistors) | tt | at most 3 | 0.09556 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 3 | 0.1062 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 3 | 1.147 | % | extracted core, other blocks schematic | met | kaza_quad |
-| `thd`<br>THD after settling, worse of I and Q (transistors) | tt | at most -40 | -45.43 | dBc | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most -40 | -39.17 | dBc | extracted core, other blocks schematic | missed | kaza_quad |
-|  | ff | at most -40 | -34.08 | dBc | extracted core, other blocks schematic | missed | kaza_quad |
-| `thd_typical`<br>THD after settling, worse of I and Q, typical (transistors) | tt | at most -50 | -45.43 | dBc | extracted core, other blocks schematic | missed (stretch) | kaza_quad |
-| `startup`<br>Time from enable to 90 % of the settled amplitude (transistors) | tt | at most 40 | 6.99 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 40 | 4.735 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 40 | 16.36 | us | extracted core, other blocks schematic | met | kaza_quad |
-| `agc_stability`<br>Amplitude loop settled and stable, envelope ripple over the last 10 us, peak to peak (transistors) | tt | at most 1 | 0.01851 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 1 | 0.08817 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 1 | 0.04741 | % | extracted core, other blocks schematic | met | kaza_quad |
-| `loop_stability`<br>Worst phase margin of the local feedback loops (each FVF, the vref buffer) with real loads (transistors) | tt | at least 45 | 65.93 | deg | schematic | met | kaza_quad |
-|  | ss | at least 45 | 63.29 | deg | schematic | met | kaza_quad |
-|  | ff | at least 45 | 70.26 | deg | schematic | met | kaza_quad |
-| `idd`<br>Supply current, mean over the settled window (transistors) | tt | at most 1 | 0.7334 | mA | extracted core, other blocks schematic | met | kaza_quad |
-| `function_tt`<br>Whole macro oscillates, I leads Q, typical (transistors) | tt | 80 to 100 | 90.5 | deg | extracted core, other blocks schematic | met | kaza_quad |
-| `function`<br>Whole macro oscillates, I leads Q, every corner (transistors) | tt | 80 to 100 | 90.5 | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | 80 to 100 | 90.5 | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | 80 to 100 | 90.77 | deg | extracted core, other blocks schematic | met | kaza_quad |
-| `model_agreement`<br>Model frequency against the transistors at the same code, absolute error | tt | at most 2 | 0.03463 | % | model against extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 2 | 0.211 | % | model against extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 2 | 0.3055 | % | model against extracted core, other blocks schematic | met | kaza_quad |
-| `temp_drift`<br>Largest frequency change from 27 C over -40 to 85 C, code fixed (model) | tt | at most 3 | 1.404 | % | model | met (stretch) | kaza_quad |
-|  | ss | at most 3 | 1.611 | % | model | met (stretch) | kaza_quad |
-|  | ff | at most 3 | 1.367 | % | model | met (stretch) | kaza_quad |
+|  | ff | 42.5 to 57.5 | 46.96 | uA | extracted core, other blocks schematic | met | kaza_quad |
+| `amp_match`<br>I-to-Q amplitude match (transistors) | tt | at most 3 | 0.0917 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 3 | 0.101 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 3 | 1.17 | % | extracted core, other blocks schematic | met | kaza_quad |
+| `thd`<br>THD after settling, worse of I and Q (transistors) | tt | at most -40 | -45.53 | dBc | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most -40 | -39.29 | dBc | extracted core, other blocks schematic | missed | kaza_quad |
+|  | ff | at most -40 | -34.36 | dBc | extracted core, other blocks schematic | missed | kaza_quad |
+| `thd_typical`<br>THD after settling, worse of I and Q, typical (transistors) | tt | at most -50 | -45.53 | dBc | extracted core, other blocks schematic | missed (stretch) | kaza_quad |
+| `startup`<br>Time from enable to 90 % of the settled amplitude (transistors) | tt | at most 40 | 5.248 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 40 | 13.91 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 40 | 15.96 | us | extracted core, other blocks schematic | met | kaza_quad |
+| `agc_stability`<br>Amplitude loop settled and stable, envelope ripple over the last 10 us, peak to peak (transistors) | tt | at most 1 | 0.01054 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 1 | 0.1502 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 1 | 0.06591 | % | extracted core, other blocks schematic | met | kaza_quad |
+| `loop_stability`<br>Worst phase margin of the local feedback loops (each FVF, the vref buffer) with real loads (transistors) | tt | at least 45 | 62.95 | deg | schematic | met | kaza_quad |
+|  | ss | at least 45 | 59.55 | deg | schematic | met | kaza_quad |
+|  | ff | at least 45 | 68.24 | deg | schematic | met | kaza_quad |
+| `idd`<br>Supply current, mean over the settled window (transistors) | tt | at most 1 | 0.7355 | mA | extracted core, other blocks schematic | met | kaza_quad |
+| `function_tt`<br>Whole macro oscillates, I leads Q, typical (transistors) | tt | 80 to 100 | 90.48 | deg | extracted core, other blocks schematic | met | kaza_quad |
+| `function`<br>Whole macro oscillates, I leads Q, every corner (transistors) | tt | 80 to 100 | 90.48 | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | 80 to 100 | 90.48 | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | 80 to 100 | 90.76 | deg | extracted core, other blocks schematic | met | kaza_quad |
+| `model_agreement`<br>Model frequency against the transistors at the same code, absolute error | tt | at most 2 | 0.2439 | % | model against extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 2 | 0.1423 | % | model against extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 2 | 0.4419 | % | model against extracted core, other blocks schematic | met | kaza_quad |
+| `temp_drift`<br>Largest frequency change from 27 C over -40 to 85 C, code fixed (model) | tt | at most 3 | 1.701 | % | model | met (stretch) | kaza_quad |
+|  | ss | at most 3 | 1.841 | % | model | met (stretch) | kaza_quad |
+|  | ff | at most 3 | 1.554 | % | model | met (stretch) | kaza_quad |
 | `logic_bench`<br>Self-checking bench of kq_ctrl, failed checks | tt | at most 0 | 0 |  | RTL | met | kaza_quad |
 | `logic_reset`<br>Icarus reset test of kq_ctrl, outputs unknown after reset | tt | at most 0 | 0 |  | RTL | met | kaza_quad |
 | `flow_setup_slack`<br>Worst setup slack of kq_ctrl at the slow and fast corners | tt | at least 0 | 15.32 | ns | routed gate netlist | met | kaza_quad |
 | `flow_hold_slack`<br>Worst hold slack of kq_ctrl at the slow and fast corners | tt | at least 0 | 0.1004 | ns | routed gate netlist | met | kaza_quad |
 | `flow_violations`<br>Routing, DRC and antenna violations of kq_ctrl after the stock flow | tt | at most 0 | 0 |  | routed gate netlist | met | kaza_quad |
-| `agc_margin`<br>phase margin of the amplitude loop, by voltage injection at vctl | tt | at least 60 | 64.91 | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at least 60 | 67.46 | deg | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at least 60 | 86.05 | deg | extracted core, other blocks schematic | met | kaza_quad |
-| `fvf_input_resistance`<br>FVF input impedance at p and n at 1 MHz, worst of both sections, under mismatch (transistors) | tt | at most 100 | 243.5 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
-|  | ss | at most 100 | 174.4 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
-|  | ff | at most 100 | 346.9 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
-| `startup_overshoot`<br>envelope peak over the settled amplitude after enable, worse enable (transistors) | tt | at most 25 | 12.89 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 25 | 0.02922 | % | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 25 | 0.9118 | % | extracted core, other blocks schematic | met | kaza_quad |
-| `startup_settling`<br>time from enable until the envelope stays within 1 % of its settled value, worse enable (transistors) | tt | at most 40 | 26.35 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 40 | 34.63 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 40 | 24.14 | us | extracted core, other blocks schematic | met | kaza_quad |
-| `powerup_startup`<br>time from the end of a 10 us supply ramp with en held high to 90 % of the settled amplitude (transistors) | tt | at most 40 | 24.79 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at most 40 | 17.36 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at most 40 | 13.44 | us | extracted core, other blocks schematic | met | kaza_quad |
-| `ready_margin`<br>ready after the second enable less the settling to 1 % of that enable (transistors, kq_ctrl under Icarus) | tt | at least 0 | 58.98 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ss | at least 0 | 56.88 | us | extracted core, other blocks schematic | met | kaza_quad |
-|  | ff | at least 0 | 61.19 | us | extracted core, other blocks schematic | met | kaza_quad |
-| `core_iq_phase`<br>I-to-Q angle of the core alone, loop broken at its zero-phase frequency, unity loop gain, trimmed code (extracted core) | tt | 88 to 92 | 90.64 | deg | extracted | met | kq_core |
-|  | ss | 88 to 92 | 90.72 | deg | extracted | met | kq_core |
-|  | ff | 88 to 92 | 90.83 | deg | extracted | met | kq_core |
+| `agc_margin`<br>phase margin of the amplitude loop, by voltage injection at vctl | tt | at least 60 | 64.15 | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at least 60 | 66.72 | deg | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at least 60 | 83.11 | deg | extracted core, other blocks schematic | met | kaza_quad |
+| `fvf_input_resistance`<br>FVF input impedance at p and n at 1 MHz, worst of both sections, under mismatch (transistors) | tt | at most 100 | 240.7 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
+|  | ss | at most 100 | 173.6 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
+|  | ff | at most 100 | 332.2 (worst of 20 samples) | Ohm | extracted core, other blocks schematic | missed | kaza_quad |
+| `startup_overshoot`<br>envelope peak over the settled amplitude after enable, worse enable (transistors) | tt | at most 25 | 0.003052 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 25 | 0.02933 | % | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 25 | 1.361 | % | extracted core, other blocks schematic | met | kaza_quad |
+| `startup_settling`<br>time from enable until the envelope stays within 1 % of its settled value, worse enable (transistors) | tt | at most 40 | 22.41 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 40 | 34.52 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 40 | 32.88 | us | extracted core, other blocks schematic | met | kaza_quad |
+| `powerup_startup`<br>time from the end of a 10 us supply ramp with en held high to 90 % of the settled amplitude (transistors) | tt | at most 40 | 25.39 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at most 40 | 18.11 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at most 40 | 14.01 | us | extracted core, other blocks schematic | met | kaza_quad |
+| `ready_margin`<br>ready after the second enable less the settling to 1 % of that enable (transistors, kq_ctrl under Icarus) | tt | at least 0 | 65.06 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ss | at least 0 | 52.43 | us | extracted core, other blocks schematic | met | kaza_quad |
+|  | ff | at least 0 | 63.34 | us | extracted core, other blocks schematic | met | kaza_quad |
+| `core_iq_phase`<br>I-to-Q angle of the core alone, loop broken at its zero-phase frequency, unity loop gain, trimmed code (extracted core) | tt | 88 to 92 | 90.59 | deg | extracted | met | kq_core |
+|  | ss | 88 to 92 | 90.62 | deg | extracted | met | kq_core |
+|  | ff | 88 to 92 | 90.73 | deg | extracted | met | kq_core |
 
 The rows below are judged at fewer corners, for the reason given in their limits.
 
@@ -162,7 +162,7 @@ The whole macro at tt (extracted core, other blocks schematic) is shown below fr
 
 *Figure 1. Whole macro at tt with iout, qout, en and ready. Plotted by `make datasheet` from `signoff run signoff/kaza_quad.toml` (kaza_quad/spec/osc/tt/osc/osc.dat).*
 
-The spectrum below is taken over the last 19.0 us of the same record, a whole number of cycles, with a Hann window, and is given relative to the fundamental.
+The spectrum below is taken over the last 20.0 us of the same record, a whole number of cycles, with a Hann window, and is given relative to the fundamental.
 
 ![spectrum of I and Q](datasheet_spectrum.png)
 
@@ -176,31 +176,31 @@ The trim bench printed the figures below at each corner. The last line names the
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| freq_error_pct | -0.3115 | -0.5181 | -0.4149 | % |
-| untrimmed_error_pct | -0.3115 | -14.97 | 18.52 | % |
+| freq_error_pct | 0.1043 | 0 | -0.2079 | % |
+| untrimmed_error_pct | 0.1043 | -14.51 | 18.81 | % |
 | code | 25 | 8 | 50 |  |
 | model_code | 25 | 8 | 50 |  |
 | model_code_offset | 0 | 0 | 0 |  |
 | transient_runs | 3 | 4 | 4 |  |
-| model_error_pct | -0.277 | -0.7581 | -0.2079 | % |
-| model_untrimmed_error_pct | -0.277 | -14.99 | 18.62 | % |
+| model_error_pct | 0.3484 | 0.1391 | 0.2088 | % |
+| model_untrimmed_error_pct | 0.3484 | -14.34 | 19.3 | % |
 | source | extracted core, other blocks schematic | extracted core, other blocks schematic | extracted core, other blocks schematic |  |
 
 The transistor runs of the search are listed below, each with its error against 1.000 MHz.
 
 | Corner | Code | Transistors (MHz) | Model (MHz) | Error (%) |
 |---|---|---|---|---|
-| tt | 24 | 1.00524 | 1.00559 | +0.524 |
-| tt | 25 | 0.99688 | 0.99723 | -0.312 |
-| tt | 26 | 0.98765 | 0.98765 | -1.235 |
-| ss | 7 | 1.00946 | 1.00770 | +0.946 |
-| ss | 8 | 0.99482 | 0.99242 | -0.518 |
-| ss | 9 | 0.98361 | 0.98226 | -1.639 |
-| ss | 25 | 0.85031 | 0.85006 | -14.969 |
-| ff | 25 | 1.18519 | 1.18616 | +18.519 |
-| ff | 49 | 1.00418 | 1.00559 | +0.418 |
-| ff | 50 | 0.99585 | 0.99792 | -0.415 |
-| ff | 51 | 0.99174 | 0.99310 | -0.826 |
+| tt | 24 | 1.01053 | 1.01195 | +1.053 |
+| tt | 25 | 1.00104 | 1.00348 | +0.104 |
+| tt | 26 | 0.99276 | 0.99448 | -0.724 |
+| ss | 7 | 1.01587 | 1.01695 | +1.587 |
+| ss | 8 | 1.00000 | 1.00139 | +0.000 |
+| ss | 9 | 0.98969 | 0.99105 | -1.031 |
+| ss | 25 | 0.85485 | 0.85663 | -14.515 |
+| ff | 25 | 1.18812 | 1.19304 | +18.812 |
+| ff | 49 | 1.00524 | 1.00982 | +0.524 |
+| ff | 50 | 0.99792 | 1.00209 | -0.208 |
+| ff | 51 | 0.99276 | 0.99723 | -0.724 |
 
 The model's frequency against code at tt is plotted below with the transistor runs of the search.
 
@@ -231,21 +231,21 @@ The logic bench, the reset test, the flow and the whole-macro bench gave the fig
 | flow.setup_slack_ns | tt | at least 0 | 15.32 | ns | routed gate netlist |
 | flow.hold_slack_ns | tt | at least 0 | 0.1004 | ns | routed gate netlist |
 | flow.violations | tt | at most 0 | 0 |  | routed gate netlist |
-| osc.ready_margin_us | tt | at least 0 | 58.98 | us | extracted core, other blocks schematic |
-| osc.ready_margin_us | ss | at least 0 | 56.88 | us | extracted core, other blocks schematic |
-| osc.ready_margin_us | ff | at least 0 | 61.19 | us | extracted core, other blocks schematic |
+| osc.ready_margin_us | tt | at least 0 | 65.06 | us | extracted core, other blocks schematic |
+| osc.ready_margin_us | ss | at least 0 | 52.43 | us | extracted core, other blocks schematic |
+| osc.ready_margin_us | ff | at least 0 | 63.34 | us | extracted core, other blocks schematic |
 
 ## 7 Layout
 
 kq_core is the drawn block. It holds sections A and B with their trim banks, drawn with the kit's PCells as mirror images about the centre line. The R segments of both sections are interleaved in one row with dummies at the ends, and the fixed C and both banks share one common-centroid array of unit capacitors inside a ring of dummies. kq_peak, kq_ota and kq_bias are simulated as schematics.
 
-The core's area is 177016 um2, from `signoff run signoff/kq_core.toml`. Its DRC, LVS and extraction in that run gave the results below.
+The core's area is 175783 um2, from `signoff run signoff/kq_core.toml`. Its DRC, LVS and extraction in that run gave the results below.
 
 | Check | Status | Result |
 |---|---|---|
 | drc | pass | no violation |
 | lvs | pass | 384 devices and 19 ports match |
-| pex | pass | 5603 fF and 0 resistors of wiring in build/signoff/kq_core/netlists/kq_core.spice |
+| pex | pass | 5789 fF and 0 resistors of wiring in build/signoff/kq_core/netlists/kq_core.spice |
 
 ![kq_core layout](kq_core_layout.png)
 
@@ -257,212 +257,212 @@ The Verilog-A model holds each section as gm, R and C and the amplitude loop as 
 
 | Figure | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| model.freq_agreement_pct | at most 2 | 0.03463 | 0.211 | 0.3055 | % | model against extracted core, other blocks schematic |
-| model.temp_drift_pct | at most 3 | 1.404 | 1.611 | 1.367 | % | model |
+| model.freq_agreement_pct | at most 2 | 0.2439 | 0.1423 | 0.4419 | % | model against extracted core, other blocks schematic |
+| model.temp_drift_pct | at most 3 | 1.701 | 1.841 | 1.554 | % | model |
 
 The parameters fitted at tt (kaza_quad/spec/model/tt/model_params.json) are listed below for each condition.
 
 | Parameter | -40C_1.2V_code_25 | 27C_1.2V | 27C_1.2V_code_25 | 85C_1.2V_code_25 |
 |---|---|---|---|---|
-| a.c0 | 6.519e-12 | 6.526e-12 | 6.523e-12 | 6.527e-12 |
-| a.cb0 | 7.188e-14 | 7.195e-14 | 7.192e-14 | 7.197e-14 |
-| a.cb1 | 1.574e-13 | 1.576e-13 | 1.575e-13 | 1.576e-13 |
-| a.cb2 | 3.128e-13 | 3.131e-13 | 3.129e-13 | 3.132e-13 |
-| a.cb3 | 6.449e-13 | 6.456e-13 | 6.453e-13 | 6.457e-13 |
-| a.cb4 | 1.284e-12 | 1.285e-12 | 1.284e-12 | 1.285e-12 |
-| a.cb5 | 2.546e-12 | 2.549e-12 | 2.548e-12 | 2.55e-12 |
-| a.coff | 3.139e-15 | 3.139e-15 | 3.139e-15 | 3.139e-15 |
-| a.go | 1.325e-07 | 6.263e-07 | 5.583e-07 | 1.374e-06 |
-| a.k | -1.055 | -1.066 | -1.064 | -1.073 |
-| a.lf | 5.985e-06 | 6.548e-06 | 6.983e-06 | 8.447e-06 |
+| a.c0 | 6.365e-12 | 6.375e-12 | 6.37e-12 | 6.376e-12 |
+| a.cb0 | 7.183e-14 | 7.195e-14 | 7.188e-14 | 7.195e-14 |
+| a.cb1 | 1.571e-13 | 1.573e-13 | 1.572e-13 | 1.573e-13 |
+| a.cb2 | 3.125e-13 | 3.13e-13 | 3.127e-13 | 3.13e-13 |
+| a.cb3 | 6.429e-13 | 6.44e-13 | 6.434e-13 | 6.44e-13 |
+| a.cb4 | 1.28e-12 | 1.282e-12 | 1.281e-12 | 1.282e-12 |
+| a.cb5 | 2.539e-12 | 2.543e-12 | 2.541e-12 | 2.543e-12 |
+| a.coff | 2.427e-15 | 2.427e-15 | 2.427e-15 | 2.427e-15 |
+| a.go | 2.994e-07 | 9.326e-07 | 8.147e-07 | 1.756e-06 |
+| a.k | -1.057 | -1.069 | -1.067 | -1.077 |
+| a.lf | 8.398e-06 | 9.608e-06 | 1.042e-05 | 1.302e-05 |
 | a.r | 15768 | 15901 | 15901 | 16060 |
-| a.rf | 141.3 | 208.4 | 202.9 | 287.7 |
-| a.tau | 1.83e-08 | 1.93e-08 | 1.931e-08 | 2.057e-08 |
-| a.tn | 9.911e-09 | 1.015e-08 | 1.011e-08 | 9.719e-09 |
-| a.x01 | 1.212e-14 | 1.214e-14 | 1.213e-14 | 1.214e-14 |
-| a.x02 | 6.161e-16 | 6.167e-16 | 6.164e-16 | 6.169e-16 |
-| a.x03 | -2.739e-16 | -2.742e-16 | -2.74e-16 | -2.742e-16 |
-| a.x04 | 6.203e-16 | 6.21e-16 | 6.207e-16 | 6.211e-16 |
-| a.x05 | 7.519e-16 | 7.527e-16 | 7.523e-16 | 7.528e-16 |
-| a.x12 | 9.675e-15 | 9.685e-15 | 9.68e-15 | 9.687e-15 |
-| a.x13 | 3.684e-16 | 3.688e-16 | 3.687e-16 | 3.689e-16 |
-| a.x14 | 3.919e-15 | 3.923e-15 | 3.921e-15 | 3.924e-15 |
-| a.x15 | 7.49e-16 | 7.498e-16 | 7.495e-16 | 7.5e-16 |
-| a.x23 | 3.146e-14 | 3.149e-14 | 3.148e-14 | 3.15e-14 |
-| a.x24 | 2.352e-15 | 2.354e-15 | 2.353e-15 | 2.355e-15 |
-| a.x25 | 2.052e-15 | 2.054e-15 | 2.053e-15 | 2.055e-15 |
-| a.x34 | 3.542e-14 | 3.546e-14 | 3.544e-14 | 3.547e-14 |
-| a.x35 | 2.309e-15 | 2.311e-15 | 2.31e-15 | 2.312e-15 |
-| a.x45 | 5.99e-14 | 5.996e-14 | 5.993e-14 | 5.998e-14 |
-| b.c0 | 6.445e-12 | 6.448e-12 | 6.446e-12 | 6.448e-12 |
-| b.cb0 | 7.274e-14 | 7.278e-14 | 7.275e-14 | 7.278e-14 |
-| b.cb1 | 1.591e-13 | 1.592e-13 | 1.592e-13 | 1.592e-13 |
-| b.cb2 | 3.155e-13 | 3.157e-13 | 3.156e-13 | 3.157e-13 |
-| b.cb3 | 6.494e-13 | 6.498e-13 | 6.496e-13 | 6.498e-13 |
-| b.cb4 | 1.294e-12 | 1.294e-12 | 1.294e-12 | 1.294e-12 |
-| b.cb5 | 2.572e-12 | 2.573e-12 | 2.572e-12 | 2.573e-12 |
-| b.coff | 4.183e-15 | 4.183e-15 | 4.183e-15 | 4.183e-15 |
-| b.go | -3.249e-07 | 9.025e-08 | 2.063e-08 | 8.013e-07 |
-| b.k | 1.05 | 1.059 | 1.058 | 1.071 |
-| b.lf | 5.462e-06 | 6.188e-06 | 6.583e-06 | 8.2e-06 |
+| a.rf | 138 | 206.5 | 200.5 | 286.9 |
+| a.tau | 2.011e-08 | 2.157e-08 | 2.159e-08 | 2.337e-08 |
+| a.tn | 9.744e-09 | 1.002e-08 | 9.913e-09 | 9.538e-09 |
+| a.x01 | 1.202e-14 | 1.204e-14 | 1.203e-14 | 1.204e-14 |
+| a.x02 | 6.104e-16 | 6.114e-16 | 6.109e-16 | 6.115e-16 |
+| a.x03 | -2.645e-16 | -2.65e-16 | -2.647e-16 | -2.65e-16 |
+| a.x04 | 6.135e-16 | 6.145e-16 | 6.139e-16 | 6.145e-16 |
+| a.x05 | 7.563e-16 | 7.575e-16 | 7.568e-16 | 7.576e-16 |
+| a.x12 | 9.759e-15 | 9.775e-15 | 9.766e-15 | 9.776e-15 |
+| a.x13 | 3.752e-16 | 3.758e-16 | 3.755e-16 | 3.759e-16 |
+| a.x14 | 3.741e-15 | 3.747e-15 | 3.744e-15 | 3.748e-15 |
+| a.x15 | 7.445e-16 | 7.457e-16 | 7.45e-16 | 7.458e-16 |
+| a.x23 | 3.086e-14 | 3.091e-14 | 3.088e-14 | 3.091e-14 |
+| a.x24 | 2.324e-15 | 2.328e-15 | 2.326e-15 | 2.328e-15 |
+| a.x25 | 2.1e-15 | 2.103e-15 | 2.101e-15 | 2.104e-15 |
+| a.x34 | 3.467e-14 | 3.473e-14 | 3.47e-14 | 3.473e-14 |
+| a.x35 | 2.332e-15 | 2.336e-15 | 2.333e-15 | 2.336e-15 |
+| a.x45 | 5.837e-14 | 5.846e-14 | 5.841e-14 | 5.847e-14 |
+| b.c0 | 6.28e-12 | 6.286e-12 | 6.282e-12 | 6.286e-12 |
+| b.cb0 | 7.284e-14 | 7.291e-14 | 7.287e-14 | 7.291e-14 |
+| b.cb1 | 1.591e-13 | 1.592e-13 | 1.591e-13 | 1.592e-13 |
+| b.cb2 | 3.159e-13 | 3.161e-13 | 3.16e-13 | 3.162e-13 |
+| b.cb3 | 6.488e-13 | 6.493e-13 | 6.49e-13 | 6.494e-13 |
+| b.cb4 | 1.292e-12 | 1.293e-12 | 1.293e-12 | 1.293e-12 |
+| b.cb5 | 2.569e-12 | 2.572e-12 | 2.57e-12 | 2.572e-12 |
+| b.coff | 3.784e-15 | 3.784e-15 | 3.784e-15 | 3.784e-15 |
+| b.go | -1.872e-07 | 3.387e-07 | 2.367e-07 | 1.126e-06 |
+| b.k | 1.052 | 1.061 | 1.06 | 1.074 |
+| b.lf | 7.595e-06 | 9.103e-06 | 9.73e-06 | 1.251e-05 |
 | b.r | 15768 | 15901 | 15901 | 16060 |
-| b.rf | 134.7 | 191.8 | 189.4 | 266.6 |
-| b.tau | 1.378e-08 | 1.49e-08 | 1.485e-08 | 1.617e-08 |
-| b.tn | 1.04e-08 | 1.053e-08 | 1.054e-08 | 9.767e-09 |
-| b.x01 | 1.293e-14 | 1.293e-14 | 1.293e-14 | 1.293e-14 |
-| b.x02 | 6.762e-16 | 6.765e-16 | 6.763e-16 | 6.765e-16 |
-| b.x03 | -3.324e-16 | -3.326e-16 | -3.325e-16 | -3.326e-16 |
-| b.x04 | 5.997e-16 | 6.001e-16 | 5.999e-16 | 6.001e-16 |
-| b.x05 | 7.096e-16 | 7.1e-16 | 7.097e-16 | 7.1e-16 |
-| b.x12 | 1.087e-14 | 1.088e-14 | 1.087e-14 | 1.088e-14 |
-| b.x13 | 3.938e-16 | 3.94e-16 | 3.939e-16 | 3.94e-16 |
-| b.x14 | 3.583e-15 | 3.585e-15 | 3.584e-15 | 3.585e-15 |
-| b.x15 | 6.033e-16 | 6.036e-16 | 6.034e-16 | 6.036e-16 |
-| b.x23 | 3.184e-14 | 3.185e-14 | 3.184e-14 | 3.185e-14 |
-| b.x24 | 2.259e-15 | 2.26e-15 | 2.26e-15 | 2.26e-15 |
-| b.x25 | 1.797e-15 | 1.798e-15 | 1.798e-15 | 1.798e-15 |
-| b.x34 | 3.572e-14 | 3.574e-14 | 3.573e-14 | 3.574e-14 |
-| b.x35 | 1.92e-15 | 1.921e-15 | 1.92e-15 | 1.921e-15 |
-| b.x45 | 5.878e-14 | 5.881e-14 | 5.879e-14 | 5.881e-14 |
-| residual_pct | 0.1928 | 0.2405 | 0.2249 | 0.2668 |
-| vctl_one | 0.5075 | 0.5512 | 0.5512 | 0.6264 |
-| zero_phase_error_pct | 0.03437 | 0.05689 | 0.0298 | 0.02659 |
+| b.rf | 135.2 | 193.7 | 191.1 | 270.5 |
+| b.tau | 1.569e-08 | 1.728e-08 | 1.72e-08 | 1.901e-08 |
+| b.tn | 1.016e-08 | 1.029e-08 | 1.028e-08 | 9.535e-09 |
+| b.x01 | 1.283e-14 | 1.284e-14 | 1.284e-14 | 1.284e-14 |
+| b.x02 | 6.718e-16 | 6.723e-16 | 6.72e-16 | 6.724e-16 |
+| b.x03 | -3.232e-16 | -3.235e-16 | -3.233e-16 | -3.235e-16 |
+| b.x04 | 5.917e-16 | 5.922e-16 | 5.919e-16 | 5.922e-16 |
+| b.x05 | 7.133e-16 | 7.139e-16 | 7.136e-16 | 7.14e-16 |
+| b.x12 | 1.097e-14 | 1.098e-14 | 1.098e-14 | 1.098e-14 |
+| b.x13 | 3.995e-16 | 3.998e-16 | 3.996e-16 | 3.998e-16 |
+| b.x14 | 3.403e-15 | 3.406e-15 | 3.404e-15 | 3.406e-15 |
+| b.x15 | 5.97e-16 | 5.975e-16 | 5.972e-16 | 5.976e-16 |
+| b.x23 | 3.125e-14 | 3.128e-14 | 3.126e-14 | 3.128e-14 |
+| b.x24 | 2.229e-15 | 2.231e-15 | 2.23e-15 | 2.231e-15 |
+| b.x25 | 1.844e-15 | 1.845e-15 | 1.844e-15 | 1.845e-15 |
+| b.x34 | 3.498e-14 | 3.501e-14 | 3.499e-14 | 3.501e-14 |
+| b.x35 | 1.931e-15 | 1.933e-15 | 1.932e-15 | 1.933e-15 |
+| b.x45 | 5.723e-14 | 5.728e-14 | 5.725e-14 | 5.728e-14 |
+| residual_pct | 0.2231 | 0.2884 | 0.2692 | 0.3314 |
+| vctl_one | 0.5075 | 0.5505 | 0.5505 | 0.6244 |
+| zero_phase_error_pct | 0.0321 | 0.08079 | 0.02811 | 0.02863 |
 
 The parameters fitted at ss (kaza_quad/spec/model/ss/model_params.json) are listed below for each condition.
 
 | Parameter | -40C_1.14V_code_8 | -40C_1.2V_code_8 | 27C_1.2V | 27C_1.2V_code_8 | 85C_1.2V_code_8 |
 |---|---|---|---|---|---|
-| a.c0 | 7.143e-12 | 7.144e-12 | 7.156e-12 | 7.147e-12 | 7.151e-12 |
-| a.cb0 | 7.896e-14 | 7.897e-14 | 7.911e-14 | 7.9e-14 | 7.904e-14 |
-| a.cb1 | 1.722e-13 | 1.722e-13 | 1.725e-13 | 1.723e-13 | 1.724e-13 |
-| a.cb2 | 3.418e-13 | 3.418e-13 | 3.424e-13 | 3.42e-13 | 3.421e-13 |
-| a.cb3 | 7.039e-13 | 7.039e-13 | 7.052e-13 | 7.043e-13 | 7.046e-13 |
-| a.cb4 | 1.401e-12 | 1.401e-12 | 1.404e-12 | 1.402e-12 | 1.403e-12 |
-| a.cb5 | 2.781e-12 | 2.782e-12 | 2.787e-12 | 2.783e-12 | 2.784e-12 |
-| a.coff | 2.745e-15 | 2.745e-15 | 2.745e-15 | 2.745e-15 | 2.745e-15 |
-| a.go | -4.842e-08 | -7.108e-08 | 5.137e-07 | 2.749e-07 | 7.584e-07 |
-| a.k | -1.053 | -1.05 | -1.061 | -1.057 | -1.066 |
-| a.lf | 6.486e-06 | 6.617e-06 | 6.039e-06 | 7.576e-06 | 8.83e-06 |
+| a.c0 | 6.979e-12 | 6.98e-12 | 6.993e-12 | 6.983e-12 | 6.988e-12 |
+| a.cb0 | 7.895e-14 | 7.896e-14 | 7.911e-14 | 7.901e-14 | 7.906e-14 |
+| a.cb1 | 1.719e-13 | 1.719e-13 | 1.722e-13 | 1.72e-13 | 1.721e-13 |
+| a.cb2 | 3.416e-13 | 3.417e-13 | 3.423e-13 | 3.419e-13 | 3.421e-13 |
+| a.cb3 | 7.022e-13 | 7.023e-13 | 7.036e-13 | 7.027e-13 | 7.031e-13 |
+| a.cb4 | 1.398e-12 | 1.398e-12 | 1.401e-12 | 1.399e-12 | 1.4e-12 |
+| a.cb5 | 2.775e-12 | 2.776e-12 | 2.781e-12 | 2.777e-12 | 2.779e-12 |
+| a.coff | 2.006e-15 | 2.006e-15 | 2.006e-15 | 2.006e-15 | 2.006e-15 |
+| a.go | 4.514e-08 | 4.176e-08 | 7.707e-07 | 4.674e-07 | 1.044e-06 |
+| a.k | -1.053 | -1.051 | -1.064 | -1.059 | -1.069 |
+| a.lf | 9.081e-06 | 9.249e-06 | 9.245e-06 | 1.136e-05 | 1.39e-05 |
 | a.r | 17316 | 17316 | 17463 | 17463 | 17640 |
-| a.rf | 141 | 139.8 | 210.1 | 199.2 | 273.9 |
-| a.tau | 1.549e-08 | 1.661e-08 | 1.806e-08 | 1.79e-08 | 1.895e-08 |
-| a.tn | 1.251e-08 | 1.181e-08 | 1.191e-08 | 1.2e-08 | 1.211e-08 |
-| a.x01 | 1.238e-14 | 1.238e-14 | 1.241e-14 | 1.239e-14 | 1.24e-14 |
-| a.x02 | 5.79e-16 | 5.791e-16 | 5.801e-16 | 5.794e-16 | 5.797e-16 |
-| a.x03 | -2.57e-16 | -2.571e-16 | -2.575e-16 | -2.572e-16 | -2.573e-16 |
-| a.x04 | 6.066e-16 | 6.067e-16 | 6.078e-16 | 6.07e-16 | 6.073e-16 |
-| a.x05 | 7.562e-16 | 7.563e-16 | 7.577e-16 | 7.567e-16 | 7.571e-16 |
-| a.x12 | 9.839e-15 | 9.84e-15 | 9.858e-15 | 9.845e-15 | 9.85e-15 |
-| a.x13 | 3.499e-16 | 3.499e-16 | 3.505e-16 | 3.501e-16 | 3.503e-16 |
-| a.x14 | 4.009e-15 | 4.01e-15 | 4.017e-15 | 4.012e-15 | 4.014e-15 |
-| a.x15 | 7.137e-16 | 7.137e-16 | 7.15e-16 | 7.141e-16 | 7.145e-16 |
-| a.x23 | 3.195e-14 | 3.195e-14 | 3.201e-14 | 3.197e-14 | 3.199e-14 |
-| a.x24 | 2.289e-15 | 2.289e-15 | 2.293e-15 | 2.29e-15 | 2.291e-15 |
-| a.x25 | 2.085e-15 | 2.086e-15 | 2.089e-15 | 2.087e-15 | 2.088e-15 |
-| a.x34 | 3.571e-14 | 3.572e-14 | 3.578e-14 | 3.573e-14 | 3.575e-14 |
-| a.x35 | 2.179e-15 | 2.179e-15 | 2.183e-15 | 2.18e-15 | 2.181e-15 |
-| a.x45 | 6.028e-14 | 6.029e-14 | 6.04e-14 | 6.032e-14 | 6.035e-14 |
-| b.c0 | 7.067e-12 | 7.068e-12 | 7.081e-12 | 7.07e-12 | 7.071e-12 |
-| b.cb0 | 7.977e-14 | 7.978e-14 | 7.993e-14 | 7.98e-14 | 7.982e-14 |
-| b.cb1 | 1.738e-13 | 1.738e-13 | 1.741e-13 | 1.738e-13 | 1.739e-13 |
-| b.cb2 | 3.443e-13 | 3.443e-13 | 3.449e-13 | 3.444e-13 | 3.445e-13 |
-| b.cb3 | 7.079e-13 | 7.079e-13 | 7.092e-13 | 7.081e-13 | 7.083e-13 |
-| b.cb4 | 1.41e-12 | 1.41e-12 | 1.413e-12 | 1.411e-12 | 1.411e-12 |
-| b.cb5 | 2.805e-12 | 2.805e-12 | 2.81e-12 | 2.806e-12 | 2.806e-12 |
-| b.coff | 3.665e-15 | 3.665e-15 | 3.665e-15 | 3.665e-15 | 3.665e-15 |
-| b.go | -2.987e-07 | -3.779e-07 | 1.789e-07 | -1.134e-07 | 3.439e-07 |
-| b.k | 1.048 | 1.045 | 1.056 | 1.051 | 1.059 |
-| b.lf | 6.409e-06 | 6.502e-06 | 6.108e-06 | 7.597e-06 | 9.078e-06 |
+| a.rf | 137.2 | 135.9 | 207.4 | 196.2 | 272.2 |
+| a.tau | 1.725e-08 | 1.84e-08 | 2.05e-08 | 2.019e-08 | 2.174e-08 |
+| a.tn | 1.249e-08 | 1.18e-08 | 1.178e-08 | 1.194e-08 | 1.202e-08 |
+| a.x01 | 1.228e-14 | 1.228e-14 | 1.23e-14 | 1.228e-14 | 1.229e-14 |
+| a.x02 | 5.736e-16 | 5.737e-16 | 5.747e-16 | 5.74e-16 | 5.744e-16 |
+| a.x03 | -2.481e-16 | -2.482e-16 | -2.486e-16 | -2.483e-16 | -2.485e-16 |
+| a.x04 | 6.006e-16 | 6.007e-16 | 6.018e-16 | 6.01e-16 | 6.014e-16 |
+| a.x05 | 7.621e-16 | 7.622e-16 | 7.636e-16 | 7.626e-16 | 7.631e-16 |
+| a.x12 | 9.925e-15 | 9.926e-15 | 9.944e-15 | 9.931e-15 | 9.938e-15 |
+| a.x13 | 3.566e-16 | 3.566e-16 | 3.573e-16 | 3.568e-16 | 3.57e-16 |
+| a.x14 | 3.829e-15 | 3.83e-15 | 3.837e-15 | 3.832e-15 | 3.834e-15 |
+| a.x15 | 7.128e-16 | 7.129e-16 | 7.142e-16 | 7.133e-16 | 7.138e-16 |
+| a.x23 | 3.134e-14 | 3.135e-14 | 3.141e-14 | 3.136e-14 | 3.138e-14 |
+| a.x24 | 2.265e-15 | 2.266e-15 | 2.27e-15 | 2.267e-15 | 2.268e-15 |
+| a.x25 | 2.137e-15 | 2.137e-15 | 2.141e-15 | 2.138e-15 | 2.14e-15 |
+| a.x34 | 3.497e-14 | 3.497e-14 | 3.504e-14 | 3.499e-14 | 3.501e-14 |
+| a.x35 | 2.215e-15 | 2.216e-15 | 2.22e-15 | 2.217e-15 | 2.218e-15 |
+| a.x45 | 5.877e-14 | 5.878e-14 | 5.889e-14 | 5.881e-14 | 5.885e-14 |
+| b.c0 | 6.888e-12 | 6.889e-12 | 6.902e-12 | 6.891e-12 | 6.894e-12 |
+| b.cb0 | 7.992e-14 | 7.993e-14 | 8.008e-14 | 7.996e-14 | 7.999e-14 |
+| b.cb1 | 1.738e-13 | 1.738e-13 | 1.741e-13 | 1.739e-13 | 1.739e-13 |
+| b.cb2 | 3.448e-13 | 3.448e-13 | 3.455e-13 | 3.45e-13 | 3.451e-13 |
+| b.cb3 | 7.074e-13 | 7.075e-13 | 7.088e-13 | 7.078e-13 | 7.08e-13 |
+| b.cb4 | 1.409e-12 | 1.409e-12 | 1.412e-12 | 1.41e-12 | 1.41e-12 |
+| b.cb5 | 2.804e-12 | 2.804e-12 | 2.809e-12 | 2.805e-12 | 2.806e-12 |
+| b.coff | 3.291e-15 | 3.291e-15 | 3.291e-15 | 3.291e-15 | 3.291e-15 |
+| b.go | -2.292e-07 | -2.882e-07 | 3.768e-07 | 4.669e-08 | 5.922e-07 |
+| b.k | 1.048 | 1.045 | 1.058 | 1.053 | 1.062 |
+| b.lf | 8.783e-06 | 8.887e-06 | 9.242e-06 | 1.111e-05 | 1.389e-05 |
 | b.r | 17316 | 17316 | 17463 | 17463 | 17640 |
-| b.rf | 137.5 | 135.7 | 195.4 | 187.7 | 254.9 |
-| b.tau | 1.142e-08 | 1.227e-08 | 1.358e-08 | 1.35e-08 | 1.462e-08 |
-| b.tn | 1.25e-08 | 1.197e-08 | 1.231e-08 | 1.22e-08 | 1.208e-08 |
-| b.x01 | 1.321e-14 | 1.321e-14 | 1.324e-14 | 1.322e-14 | 1.322e-14 |
-| b.x02 | 6.402e-16 | 6.403e-16 | 6.414e-16 | 6.404e-16 | 6.406e-16 |
-| b.x03 | -3.122e-16 | -3.123e-16 | -3.128e-16 | -3.123e-16 | -3.124e-16 |
-| b.x04 | 5.874e-16 | 5.875e-16 | 5.886e-16 | 5.876e-16 | 5.878e-16 |
-| b.x05 | 7.097e-16 | 7.098e-16 | 7.111e-16 | 7.1e-16 | 7.102e-16 |
-| b.x12 | 1.106e-14 | 1.106e-14 | 1.108e-14 | 1.106e-14 | 1.107e-14 |
-| b.x13 | 3.738e-16 | 3.739e-16 | 3.745e-16 | 3.74e-16 | 3.74e-16 |
-| b.x14 | 3.671e-15 | 3.672e-15 | 3.679e-15 | 3.673e-15 | 3.674e-15 |
-| b.x15 | 5.768e-16 | 5.769e-16 | 5.78e-16 | 5.77e-16 | 5.772e-16 |
-| b.x23 | 3.231e-14 | 3.232e-14 | 3.238e-14 | 3.232e-14 | 3.233e-14 |
-| b.x24 | 2.204e-15 | 2.204e-15 | 2.208e-15 | 2.204e-15 | 2.205e-15 |
-| b.x25 | 1.847e-15 | 1.848e-15 | 1.851e-15 | 1.848e-15 | 1.848e-15 |
-| b.x34 | 3.601e-14 | 3.602e-14 | 3.608e-14 | 3.603e-14 | 3.603e-14 |
-| b.x35 | 1.831e-15 | 1.831e-15 | 1.834e-15 | 1.831e-15 | 1.832e-15 |
-| b.x45 | 5.916e-14 | 5.917e-14 | 5.928e-14 | 5.918e-14 | 5.92e-14 |
-| residual_pct | 0.203 | 0.205 | 0.2423 | 0.2322 | 0.264 |
-| vctl_one | 0.5642 | 0.5553 | 0.595 | 0.595 | 0.6551 |
-| zero_phase_error_pct | 0.04373 | 0.03989 | 0.04588 | 0.03366 | 0.02864 |
+| b.rf | 137.9 | 136.1 | 197.3 | 189.4 | 258.7 |
+| b.tau | 1.339e-08 | 1.427e-08 | 1.616e-08 | 1.597e-08 | 1.757e-08 |
+| b.tn | 1.233e-08 | 1.178e-08 | 1.203e-08 | 1.199e-08 | 1.186e-08 |
+| b.x01 | 1.312e-14 | 1.312e-14 | 1.314e-14 | 1.312e-14 | 1.313e-14 |
+| b.x02 | 6.355e-16 | 6.356e-16 | 6.368e-16 | 6.358e-16 | 6.36e-16 |
+| b.x03 | -3.038e-16 | -3.039e-16 | -3.044e-16 | -3.039e-16 | -3.041e-16 |
+| b.x04 | 5.796e-16 | 5.796e-16 | 5.807e-16 | 5.798e-16 | 5.8e-16 |
+| b.x05 | 7.132e-16 | 7.133e-16 | 7.146e-16 | 7.136e-16 | 7.138e-16 |
+| b.x12 | 1.116e-14 | 1.116e-14 | 1.118e-14 | 1.116e-14 | 1.117e-14 |
+| b.x13 | 3.785e-16 | 3.785e-16 | 3.792e-16 | 3.787e-16 | 3.788e-16 |
+| b.x14 | 3.487e-15 | 3.487e-15 | 3.494e-15 | 3.488e-15 | 3.489e-15 |
+| b.x15 | 5.715e-16 | 5.716e-16 | 5.727e-16 | 5.718e-16 | 5.72e-16 |
+| b.x23 | 3.171e-14 | 3.171e-14 | 3.177e-14 | 3.172e-14 | 3.173e-14 |
+| b.x24 | 2.175e-15 | 2.175e-15 | 2.18e-15 | 2.176e-15 | 2.177e-15 |
+| b.x25 | 1.892e-15 | 1.892e-15 | 1.896e-15 | 1.893e-15 | 1.893e-15 |
+| b.x34 | 3.526e-14 | 3.526e-14 | 3.533e-14 | 3.527e-14 | 3.529e-14 |
+| b.x35 | 1.844e-15 | 1.845e-15 | 1.848e-15 | 1.845e-15 | 1.846e-15 |
+| b.x45 | 5.76e-14 | 5.761e-14 | 5.771e-14 | 5.762e-14 | 5.765e-14 |
+| residual_pct | 0.2244 | 0.2284 | 0.2982 | 0.2683 | 0.3149 |
+| vctl_one | 0.5642 | 0.5553 | 0.5943 | 0.5943 | 0.6544 |
+| zero_phase_error_pct | 0.04149 | 0.03761 | 0.07354 | 0.03122 | 0.02742 |
 
 The parameters fitted at ff (kaza_quad/spec/model/ff/model_params.json) are listed below for each condition.
 
 | Parameter | -40C_1.2V_code_50 | 27C_1.2V | 27C_1.2V_code_50 | 85C_1.2V_code_50 | 85C_1.32V_code_50 |
 |---|---|---|---|---|---|
-| a.c0 | 5.891e-12 | 5.893e-12 | 5.896e-12 | 5.905e-12 | 5.912e-12 |
-| a.cb0 | 6.485e-14 | 6.486e-14 | 6.49e-14 | 6.501e-14 | 6.508e-14 |
-| a.cb1 | 1.428e-13 | 1.428e-13 | 1.429e-13 | 1.431e-13 | 1.433e-13 |
-| a.cb2 | 2.839e-13 | 2.84e-13 | 2.841e-13 | 2.846e-13 | 2.849e-13 |
-| a.cb3 | 5.861e-13 | 5.862e-13 | 5.865e-13 | 5.875e-13 | 5.881e-13 |
-| a.cb4 | 1.167e-12 | 1.167e-12 | 1.167e-12 | 1.169e-12 | 1.171e-12 |
-| a.cb5 | 2.312e-12 | 2.313e-12 | 2.314e-12 | 2.318e-12 | 2.32e-12 |
-| a.coff | 3.573e-15 | 3.573e-15 | 3.573e-15 | 3.573e-15 | 3.573e-15 |
-| a.go | 2.919e-07 | 9.81e-07 | 8.999e-07 | 2.555e-06 | 2.732e-06 |
-| a.k | -1.062 | -1.073 | -1.071 | -1.075 | -1.076 |
-| a.lf | 5.312e-06 | 7.396e-06 | 6.369e-06 | 8.158e-06 | 8.316e-06 |
+| a.c0 | 5.746e-12 | 5.753e-12 | 5.751e-12 | 5.765e-12 | 5.774e-12 |
+| a.cb0 | 6.479e-14 | 6.487e-14 | 6.485e-14 | 6.501e-14 | 6.511e-14 |
+| a.cb1 | 1.424e-13 | 1.425e-13 | 1.425e-13 | 1.428e-13 | 1.431e-13 |
+| a.cb2 | 2.835e-13 | 2.839e-13 | 2.838e-13 | 2.845e-13 | 2.849e-13 |
+| a.cb3 | 5.84e-13 | 5.848e-13 | 5.846e-13 | 5.86e-13 | 5.869e-13 |
+| a.cb4 | 1.162e-12 | 1.164e-12 | 1.164e-12 | 1.166e-12 | 1.168e-12 |
+| a.cb5 | 2.305e-12 | 2.307e-12 | 2.307e-12 | 2.312e-12 | 2.316e-12 |
+| a.coff | 2.946e-15 | 2.946e-15 | 2.946e-15 | 2.946e-15 | 2.946e-15 |
+| a.go | 5.28e-07 | 1.342e-06 | 1.242e-06 | 3.112e-06 | 3.331e-06 |
+| a.k | -1.063 | -1.077 | -1.074 | -1.081 | -1.084 |
+| a.lf | 7.497e-06 | 1.046e-05 | 9.442e-06 | 1.216e-05 | 1.231e-05 |
 | a.r | 14221 | 14338 | 14338 | 14481 | 14481 |
-| a.rf | 138.6 | 219.2 | 204 | 304 | 303 |
-| a.tau | 1.936e-08 | 2.014e-08 | 2.035e-08 | 2.259e-08 | 2.447e-08 |
-| a.tn | 8.38e-09 | 8.548e-09 | 8.336e-09 | 6.755e-09 | 5.465e-09 |
-| a.x01 | 1.183e-14 | 1.183e-14 | 1.184e-14 | 1.186e-14 | 1.187e-14 |
-| a.x02 | 6.59e-16 | 6.591e-16 | 6.595e-16 | 6.605e-16 | 6.613e-16 |
-| a.x03 | -2.929e-16 | -2.929e-16 | -2.931e-16 | -2.936e-16 | -2.939e-16 |
-| a.x04 | 6.361e-16 | 6.362e-16 | 6.366e-16 | 6.376e-16 | 6.383e-16 |
-| a.x05 | 7.487e-16 | 7.489e-16 | 7.493e-16 | 7.505e-16 | 7.514e-16 |
-| a.x12 | 9.486e-15 | 9.488e-15 | 9.493e-15 | 9.509e-15 | 9.52e-15 |
-| a.x13 | 3.89e-16 | 3.891e-16 | 3.893e-16 | 3.899e-16 | 3.904e-16 |
-| a.x14 | 3.816e-15 | 3.817e-15 | 3.819e-15 | 3.825e-15 | 3.829e-15 |
-| a.x15 | 7.968e-16 | 7.97e-16 | 7.974e-16 | 7.987e-16 | 7.996e-16 |
-| a.x23 | 3.088e-14 | 3.089e-14 | 3.091e-14 | 3.096e-14 | 3.099e-14 |
-| a.x24 | 2.425e-15 | 2.425e-15 | 2.427e-15 | 2.431e-15 | 2.433e-15 |
-| a.x25 | 2.023e-15 | 2.023e-15 | 2.024e-15 | 2.027e-15 | 2.03e-15 |
-| a.x34 | 3.508e-14 | 3.509e-14 | 3.511e-14 | 3.516e-14 | 3.52e-14 |
-| a.x35 | 2.478e-15 | 2.478e-15 | 2.48e-15 | 2.484e-15 | 2.486e-15 |
-| a.x45 | 5.949e-14 | 5.95e-14 | 5.953e-14 | 5.963e-14 | 5.969e-14 |
-| b.c0 | 5.819e-12 | 5.812e-12 | 5.821e-12 | 5.825e-12 | 5.828e-12 |
-| b.cb0 | 6.581e-14 | 6.572e-14 | 6.582e-14 | 6.587e-14 | 6.59e-14 |
-| b.cb1 | 1.447e-13 | 1.445e-13 | 1.447e-13 | 1.448e-13 | 1.449e-13 |
-| b.cb2 | 2.871e-13 | 2.867e-13 | 2.871e-13 | 2.873e-13 | 2.875e-13 |
-| b.cb3 | 5.916e-13 | 5.908e-13 | 5.917e-13 | 5.921e-13 | 5.925e-13 |
-| b.cb4 | 1.178e-12 | 1.177e-12 | 1.179e-12 | 1.179e-12 | 1.18e-12 |
-| b.cb5 | 2.341e-12 | 2.338e-12 | 2.341e-12 | 2.343e-12 | 2.344e-12 |
-| b.coff | 4.758e-15 | 4.758e-15 | 4.758e-15 | 4.758e-15 | 4.758e-15 |
-| b.go | -2.286e-07 | 1.322e-07 | 2.725e-07 | 1.839e-06 | 1.731e-06 |
-| b.k | 1.058 | 1.065 | 1.066 | 1.095 | 1.089 |
-| b.lf | 4.433e-06 | 6.465e-06 | 5.611e-06 | 7.458e-06 | 7.58e-06 |
+| a.rf | 136 | 218.9 | 202.4 | 305.1 | 304.1 |
+| a.tau | 2.132e-08 | 2.224e-08 | 2.269e-08 | 2.539e-08 | 2.718e-08 |
+| a.tn | 7.991e-09 | 8.393e-09 | 7.953e-09 | 6.516e-09 | 5.362e-09 |
+| a.x01 | 1.172e-14 | 1.174e-14 | 1.174e-14 | 1.176e-14 | 1.178e-14 |
+| a.x02 | 6.53e-16 | 6.538e-16 | 6.537e-16 | 6.552e-16 | 6.563e-16 |
+| a.x03 | -2.83e-16 | -2.833e-16 | -2.833e-16 | -2.84e-16 | -2.844e-16 |
+| a.x04 | 6.284e-16 | 6.292e-16 | 6.29e-16 | 6.306e-16 | 6.315e-16 |
+| a.x05 | 7.519e-16 | 7.528e-16 | 7.526e-16 | 7.544e-16 | 7.556e-16 |
+| a.x12 | 9.567e-15 | 9.579e-15 | 9.577e-15 | 9.6e-15 | 9.615e-15 |
+| a.x13 | 3.96e-16 | 3.965e-16 | 3.964e-16 | 3.974e-16 | 3.98e-16 |
+| a.x14 | 3.641e-15 | 3.645e-15 | 3.644e-15 | 3.653e-15 | 3.659e-15 |
+| a.x15 | 7.889e-16 | 7.899e-16 | 7.897e-16 | 7.916e-16 | 7.928e-16 |
+| a.x23 | 3.03e-14 | 3.033e-14 | 3.033e-14 | 3.04e-14 | 3.045e-14 |
+| a.x24 | 2.393e-15 | 2.396e-15 | 2.395e-15 | 2.401e-15 | 2.404e-15 |
+| a.x25 | 2.068e-15 | 2.07e-15 | 2.07e-15 | 2.075e-15 | 2.078e-15 |
+| a.x34 | 3.433e-14 | 3.437e-14 | 3.436e-14 | 3.445e-14 | 3.45e-14 |
+| a.x35 | 2.489e-15 | 2.492e-15 | 2.491e-15 | 2.497e-15 | 2.501e-15 |
+| a.x45 | 5.794e-14 | 5.801e-14 | 5.8e-14 | 5.814e-14 | 5.823e-14 |
+| b.c0 | 5.667e-12 | 5.664e-12 | 5.67e-12 | 5.677e-12 | 5.682e-12 |
+| b.cb0 | 6.587e-14 | 6.583e-14 | 6.59e-14 | 6.598e-14 | 6.604e-14 |
+| b.cb1 | 1.445e-13 | 1.444e-13 | 1.446e-13 | 1.448e-13 | 1.449e-13 |
+| b.cb2 | 2.873e-13 | 2.871e-13 | 2.874e-13 | 2.877e-13 | 2.88e-13 |
+| b.cb3 | 5.907e-13 | 5.903e-13 | 5.909e-13 | 5.916e-13 | 5.921e-13 |
+| b.cb4 | 1.177e-12 | 1.176e-12 | 1.177e-12 | 1.178e-12 | 1.179e-12 |
+| b.cb5 | 2.338e-12 | 2.336e-12 | 2.338e-12 | 2.341e-12 | 2.343e-12 |
+| b.coff | 4.369e-15 | 4.369e-15 | 4.369e-15 | 4.369e-15 | 4.369e-15 |
+| b.go | -4.715e-08 | 4.344e-07 | 5.501e-07 | 2.295e-06 | 2.248e-06 |
+| b.k | 1.059 | 1.068 | 1.069 | 1.099 | 1.095 |
+| b.lf | 6.317e-06 | 9.249e-06 | 8.393e-06 | 1.124e-05 | 1.135e-05 |
 | b.r | 14221 | 14338 | 14338 | 14481 | 14481 |
-| b.rf | 130.9 | 197.7 | 189.5 | 280.6 | 280.2 |
-| b.tau | 1.478e-08 | 1.594e-08 | 1.591e-08 | 1.807e-08 | 1.971e-08 |
-| b.tn | 9.202e-09 | 8.833e-09 | 8.988e-09 | 6.727e-09 | 5.697e-09 |
-| b.x01 | 1.261e-14 | 1.259e-14 | 1.261e-14 | 1.262e-14 | 1.262e-14 |
-| b.x02 | 7.176e-16 | 7.167e-16 | 7.178e-16 | 7.183e-16 | 7.187e-16 |
-| b.x03 | -3.545e-16 | -3.54e-16 | -3.546e-16 | -3.548e-16 | -3.551e-16 |
-| b.x04 | 6.13e-16 | 6.122e-16 | 6.132e-16 | 6.136e-16 | 6.14e-16 |
-| b.x05 | 7.108e-16 | 7.098e-16 | 7.11e-16 | 7.114e-16 | 7.119e-16 |
-| b.x12 | 1.066e-14 | 1.065e-14 | 1.066e-14 | 1.067e-14 | 1.068e-14 |
-| b.x13 | 4.167e-16 | 4.162e-16 | 4.168e-16 | 4.171e-16 | 4.173e-16 |
-| b.x14 | 3.482e-15 | 3.478e-15 | 3.483e-15 | 3.485e-15 | 3.488e-15 |
-| b.x15 | 6.344e-16 | 6.335e-16 | 6.345e-16 | 6.349e-16 | 6.353e-16 |
-| b.x23 | 3.13e-14 | 3.125e-14 | 3.13e-14 | 3.132e-14 | 3.134e-14 |
-| b.x24 | 2.324e-15 | 2.321e-15 | 2.324e-15 | 2.326e-15 | 2.327e-15 |
-| b.x25 | 1.743e-15 | 1.74e-15 | 1.743e-15 | 1.744e-15 | 1.745e-15 |
-| b.x34 | 3.54e-14 | 3.535e-14 | 3.541e-14 | 3.543e-14 | 3.545e-14 |
-| b.x35 | 2.024e-15 | 2.021e-15 | 2.024e-15 | 2.025e-15 | 2.027e-15 |
-| b.x45 | 5.835e-14 | 5.827e-14 | 5.837e-14 | 5.841e-14 | 5.844e-14 |
-| residual_pct | 0.1926 | 0.2404 | 0.2338 | 0.3182 | 0.3677 |
-| vctl_one | 0.4637 | 0.515 | 0.515 | 0.6223 | 0.5998 |
-| zero_phase_error_pct | 0.01917 | 0.06391 | 0.02134 | 0.03561 | 0.04407 |
+| b.rf | 131.4 | 199.7 | 191.2 | 284.8 | 284.7 |
+| b.tau | 1.672e-08 | 1.811e-08 | 1.823e-08 | 2.084e-08 | 2.248e-08 |
+| b.tn | 8.834e-09 | 8.611e-09 | 8.61e-09 | 6.453e-09 | 5.478e-09 |
+| b.x01 | 1.251e-14 | 1.25e-14 | 1.252e-14 | 1.253e-14 | 1.254e-14 |
+| b.x02 | 7.131e-16 | 7.127e-16 | 7.134e-16 | 7.143e-16 | 7.15e-16 |
+| b.x03 | -3.443e-16 | -3.441e-16 | -3.445e-16 | -3.449e-16 | -3.452e-16 |
+| b.x04 | 6.044e-16 | 6.041e-16 | 6.047e-16 | 6.054e-16 | 6.06e-16 |
+| b.x05 | 7.148e-16 | 7.143e-16 | 7.151e-16 | 7.16e-16 | 7.166e-16 |
+| b.x12 | 1.076e-14 | 1.075e-14 | 1.076e-14 | 1.078e-14 | 1.079e-14 |
+| b.x13 | 4.234e-16 | 4.232e-16 | 4.236e-16 | 4.241e-16 | 4.245e-16 |
+| b.x14 | 3.306e-15 | 3.304e-15 | 3.307e-15 | 3.312e-15 | 3.314e-15 |
+| b.x15 | 6.265e-16 | 6.261e-16 | 6.267e-16 | 6.275e-16 | 6.28e-16 |
+| b.x23 | 3.072e-14 | 3.07e-14 | 3.073e-14 | 3.077e-14 | 3.08e-14 |
+| b.x24 | 2.291e-15 | 2.29e-15 | 2.292e-15 | 2.295e-15 | 2.297e-15 |
+| b.x25 | 1.791e-15 | 1.79e-15 | 1.791e-15 | 1.794e-15 | 1.795e-15 |
+| b.x34 | 3.466e-14 | 3.463e-14 | 3.467e-14 | 3.471e-14 | 3.474e-14 |
+| b.x35 | 2.031e-15 | 2.03e-15 | 2.032e-15 | 2.034e-15 | 2.036e-15 |
+| b.x45 | 5.681e-14 | 5.678e-14 | 5.684e-14 | 5.691e-14 | 5.696e-14 |
+| residual_pct | 0.2325 | 0.2778 | 0.2898 | 0.4091 | 0.4742 |
+| vctl_one | 0.463 | 0.5143 | 0.5143 | 0.6203 | 0.5977 |
+| zero_phase_error_pct | 0.01879 | 0.08171 | 0.02297 | 0.0433 | 0.05498 |
 
 The model's frequency against temperature at the trimmed code at tt is plotted below.
 
@@ -476,18 +476,19 @@ The rows below are missed or not run at one corner at least. Each is given with 
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| amp_match_mismatch | 3.379 % at ss | at most 3 | missed on the extracted core: 3.38 % at ss in one of 60 samples (sample 4, which is also the worst at tt with 2.42 % and at ff with 2.50 %) against 3 %, where the schematic core read at most 2.40 %; the pair loads and their output copies set it (design notes, entries 12 and 20) |
-| thd | -34.08 dBc at ff | at most -40 | missed at ss and ff against -40 dBc, met at tt; -39.2 (ss), -34.1 (ff) and -45.5 dBc (tt) with the extracted core, -37.5, -35.1 and -43.9 dBc on the schematic core. At ss the pair's third harmonic (modulation 0.65), at ff the FVF inputs' second harmonic circulating through R and C and the x+ and x- stacks under the next input's swing. Three attempts recorded (design notes, entries 14 and 15); the changes that remain alter the plan and their review found faults still to answer (design review, section 2) |
-| thd_typical (stretch) | -45.43 dBc at tt | at most -50 | stretch row, gates nothing |
-| fvf_input_resistance | 346.9 Ohm at ff | at most 100 | missed: 168 to 347 Ohm over tt, ss and ff with the extracted core (section_ac, 20 samples at each corner, worst at ff), against 100 Ohm, because the FVF loop gain gm1 ro1 gm2 is about a third of what the plan assumed. Three attempts recorded (design notes, entry 16); the regulated FVF that reaches the budget alters the plan and its review found faults still to answer (design review, R20 to R22) |
+| thd | -34.36 dBc at ff | at most -40 | missed at ss and ff against -40 dBc, met at tt: -45.5 (tt), -39.3 (ss) and -34.4 dBc (ff) with the extracted core in the CI run of the README's results table. At ss the pair's third harmonic (modulation 0.65), at ff the second harmonic of section A's x+ stack under section B's input swing and of the z node. Three attempts on sizes and levels (design notes, entries 14 and 15) and three on the revised sections with half the loop current and regulated FVF inputs (entry 28), whose best at each corner read -52.5 (tt), -44.8 (ss) and -42.3 dBc (ff) on the schematic core but left the amplitude loop without a met start-up or margin, so the revision is not in the design |
+| thd_typical (stretch) | -45.53 dBc at tt | at most -50 | stretch row, gates nothing |
+| fvf_input_resistance | 332.2 Ohm at ff | at most 100 | missed: 165 to 332 Ohm over tt, ss and ff with the extracted core in the CI run of the README's results table (section_ac, 20 samples at each corner, worst at ff), against 100 Ohm, because the FVF loop gain gm1 ro1 gm2 is about a third of what the plan assumed. Three attempts on the plain FVF (design notes, entry 16). The regulated FVF reads 15 to 60 Ohm at 1 MHz over the corners on the schematic (entry 28) but broke the start-up rows (overshoot 45 % at tt) and is not in the design |
 
 The parts, crossings and other items below are still open.
 
 | Item | Reason |
 |---|---|
-| crossing_ff_hot_low | open: at ff, 85 C and 1.14 V with bcs passives the osc bench gives no figure; after each enable the envelope sags to 5 uA, because the amplitude-loop preset of c lies far under the operating point there, then overshoots by 23 % and settles within 1 % only 78 us after the second enable (schematic core; design notes, entries 10, 13 and 18) |
-| crossing_ff_wcs_low | open: at ff, 85 C and 1.14 V with wcs passives the osc bench reads -30.6 dBc THD at code 4 (schematic core), other rows met (overshoot 3.0 %, settling 17.7 us); the THD row misses at the ff corner as well |
+| crossing_ff_hot_low | open: at ff, 85 C and 1.14 V with bcs passives the osc bench gives no figure (extracted core, `signoff sim signoff/kaza_quad.toml osc --corner ff --at vdd=1.14`): after each enable the envelope sags to 6.7 uA, because the amplitude-loop preset of c lies far under the operating point there, then overshoots to 53.6 uA against 45.1 uA settled (+19 %) and comes within 1 % only 69 us after the second enable (design notes, entries 18 and 30) |
+| crossing_ff_wcs_low | open: at ff, 85 C and 1.14 V with wcs passives the osc bench reads -34.0 dBc THD at code 4 (extracted core, osc command pointed at a header with res_wcs and cap_wcs), other rows met (overshoot 0.8 %, settling 29.2 us); the THD row misses at the ff corner as well (design notes, entry 30) |
 | osc_reference_clock | skipped: in the osc bench the 48 MHz reference clock reaches kq_ctrl from an XSPICE digital oscillator (1 ns delay), not from a source with an impedance and analog edges, because a pulse source through 200 Ohm into an adc_bridge made ngspice cut its step at every clock edge, about 21 s per simulated microsecond and 65 minutes for the 181 us record at tt (design notes, entry 23); the write bus, en, code and ready do pass through 200 Ohm, 20 fF and the kit's sg13g2_buf_1 cells, and the clock reaches no analog block |
+| signoff_netlist_label | tool: in values.csv (netlist column) and in the row verdicts ('met on the schematic') signoff labels every figure of signoff/kaza_quad.toml as schematic, although every bench there that holds kq_core simulates its extracted netlist (headed 'kq_core, extracted by Magic' in the run's cells.spice) beside schematic blocks, and signoff's own note lists only the other blocks as simulated from their SPICE netlists. Seen in `signoff run signoff/kaza_quad.toml --only spec` on the commit that added this row. The README and datasheet tables name the netlist of each figure themselves (python3 -m kaza_quad.results --core-extracted) |
+| kaza_quad:faults:code_bus_reversed | not caught: with the code bus reversed in kq_top the transistors at tt run code 38 for the model's 25, below 0.86 MHz, so the model bench's transient holds only 8 whole cycles in its last 10.5 us and gives no figure; signoff counts that as an error of model_agreement rather than a failure, although the same run failed the row at ss (1.070 MHz against the model's code) and ff (1.221 MHz). The slip of crossed code bits 3 and 2 (tests/faults/code_bits_crossed.patch) moves the same row within the bench's range (design notes, entry 31) |
 
 ## 10 Runs
 
@@ -502,17 +503,18 @@ The runs recorded the inputs below, each with the first 16 digits of its SHA-256
 
 | Input | SHA-256 | Run |
 |---|---|---|
-| benches/core_ac.sp | a27f270dc59040a8 | kq_core |
-| benches/loops.sp | 062f5d76b9924391 | kaza_quad |
-| benches/section_ac.sp | 782d0e290405bfbb | kaza_quad |
-| build/layout/kq_core.gds | 7780d1505b0fa524 | kaza_quad and kq_core |
-| cells/kq_allpass.spice | a97c4b9e18eed793 | kaza_quad and kq_core |
-| cells/kq_bias.spice | dfe3f2e16db187fa | kaza_quad |
+| benches/core_ac.sp | dd51a1523764e6bc | kq_core |
+| benches/loops.sp | 8bae0c27caaef87d | kaza_quad |
+| benches/section_ac.sp | a88e0a1347e8d511 | kaza_quad |
+| build/layout/kq_core.gds | 38f81ecd423cb62a | kaza_quad and kq_core |
+| cells/kq_allpass.spice | f59692d98c1f7ff7 | kaza_quad and kq_core |
+| cells/kq_bias.spice | dfe3f2e16db187fa | kaza_quad and kq_core |
 | cells/kq_core.spice | fb8c50815211dbb5 | kaza_quad and kq_core |
 | cells/kq_ota.spice | 567f54b608403df3 | kaza_quad |
 | cells/kq_peak.spice | db739f7d57880e2b | kaza_quad |
 | cells/kq_trim_bank.spice | 0ee337a01e601807 | kaza_quad and kq_core |
-| tests/faults/bank_b_weights_swapped.patch | 2c597e0d322ea3d2 | kq_core |
+| tests/faults/bank_b_weights_swapped.patch | 2e11c7b279288699 | kq_core |
+| tests/faults/code_bits_crossed.patch | 28974d929966ab53 | kaza_quad |
 | tests/faults/code_bus_reversed.patch | e14c0e4d319f39cd | kaza_quad |
 | tests/faults/iout_from_section_b.patch | 94090ed92d561cd2 | kaza_quad |
 | tests/faults/ready_count_short.patch | 795f76481c694d57 | kaza_quad |
