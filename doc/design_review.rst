@@ -130,7 +130,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - section_ac loads the spare outputs with 20 kOhm instead of the detectors, drives a_in from an ideal source while b_in sees section A's x+ stack, and its replica lacks the extracted input capacitance, while core_ac takes bias and vref from bench sources.
      - medium
      - Detector loads, a replica x- stack at a_in, the extracted input capacitance on the replica, and kq_bias in core_ac.
-     - section_ac and core_ac, with the figures before and after in the design notes, entry 26 (amplitude match under mismatch at most 2.18 % at every corner in the sign-off run before the final CI run).
+     - section_ac and core_ac, with the figures before and after in the design notes, entry 26 (amplitude match under mismatch at most 2.31 %, at ss, in the CI run of the README's results table).
    * - R32
      - kq_top's wire loads hold nothing on loop_a, loop_b, vref, bias, itarget and isense_rep, and loops never sees the drawn core's node capacitance.
      - low
@@ -262,7 +262,7 @@ The revision halves the loop current to 5 uA peak at every section output and ta
      - The amplitude match under mismatch is a copy-ratio error, which halving the signal leaves as it is, so the miss at ss (3.38 %) stays with about 40 % odds per 20-sample run.
      - high
      - Larger load diodes and copies, common-centroid, budgeted to 3 sigma at ss.
-     - section_ac under mismatch on the design kept, at most 2.18 % (design notes, entry 26). The revision's copies were not run under mismatch.
+     - section_ac under mismatch on the design kept, at most 2.31 % at ss (design notes, entry 26). The revision's copies were not run under mismatch.
    * - R37
      - C
      - The ten NMOS xo units load the i1 diode only, so x- against xo moves 1.40 degrees from antiphase at ss (0.72 with five units), half of which is angle error.

@@ -349,7 +349,7 @@ The figures below come from `signoff sim signoff/kaza_quad.toml section_ac --cor
 | core_ac before | 25 | | 90.644 deg | 0.180 % |
 | core_ac with kq_bias | 24 | | 90.584 deg | 0.050 % |
 
-The detectors move the zero-phase frequency by 0.51 %, close to the 0.59 % measured before with a detector copy. The code search lands near 1 MHz each time, so the shift shows in the pull at code 0. With 20 samples at tt the loaded bench reads 90.22 to 90.80 deg and at most 2.47 % (sample 4). The sign-off run on the final core (`signoff run signoff/kaza_quad.toml --only spec`) read at most 2.18 % amplitude match at every corner (ff sample 13), so amp_match_mismatch is met again and left signoff/pending. section_ac does not yet carry the 70 fF of the loop nets, and neither core_ac nor model_ac has a stack at a_in or wiring on its replica.
+The detectors move the zero-phase frequency by 0.51 %, close to the 0.59 % measured before with a detector copy. The code search lands near 1 MHz each time, so the shift shows in the pull at code 0. With 20 samples at tt the loaded bench reads 90.22 to 90.80 deg and at most 2.47 % (sample 4). The CI run of the README's results table, on the final core, read at most 1.53, 2.31 and 1.85 % amplitude match at tt, ss and ff, so amp_match_mismatch is met again and left signoff/pending. section_ac does not yet carry the 70 fF of the loop nets, and neither core_ac nor model_ac has a stack at a_in or wiring on its replica.
 
 ## 27 FVF loop margin with the drawn core's wiring
 
