@@ -8,7 +8,7 @@ PYTHON  ?= python3
 STAMP   := build/.python-deps
 CORNERS := $(shell awk '/^\[\[/ { in_corner = ($$0 == "[[corner]]") } in_corner && /^name/ { gsub(/[" ]/, "", $$0); sub(/name=/, "", $$0); print }' signoff/kaza_quad.limits.toml)
 
-.PHONY: all sim trim section loops agc logic flow results layout model datasheet gmid test signoff check clean corner
+.PHONY: all sim trim section loops agc logic flow results layout model datasheet readme gmid test signoff check clean corner
 
 all: check
 
@@ -35,7 +35,9 @@ corner:
 # layout first.
 
 sim: corner $(STAMP) layout
+	@$(PYTHON) -m kaza_quad.summary osc --corner $(CORNER)
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+	@$(PYTHON) -m kaza_quad.summary osc --corner $(CORNER) --log build/signoff/kaza_quad.sim.osc/spec/osc/$(CORNER)/command.log
 
 trim: corner $(STAMP) layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
@@ -81,8 +83,12 @@ gmid: $(STAMP)
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-layout:
+layout: cells/kq_trim_bank.spice
 	$(LAYOUT_PYTHON) layout/kq_core.py --gds build/layout/kq_core.gds --png doc/kq_core_layout.png
+
+# The trim bank's netlist is written by its generator and committed with it.
+cells/kq_trim_bank.spice: cells/kq_trim_bank.py
+	$(PYTHON) cells/kq_trim_bank.py
 
 # ------------------------------------------------------------------------------
 # Model
@@ -91,8 +97,9 @@ layout:
 # OpenVAF compile, in build/signoff/kaza_quad.sim.model_fit.
 
 model: corner $(STAMP) layout
+	@$(PYTHON) -m kaza_quad.summary model_fit --corner $(CORNER)
 	signoff sim $(CONFIG) model_fit --corner $(CORNER)
-	@cat build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
+	@$(PYTHON) -m kaza_quad.summary model_fit --corner $(CORNER) --log build/signoff/kaza_quad.sim.model_fit/spec/model_fit/$(CORNER)/command.log
 
 # ------------------------------------------------------------------------------
 # Datasheet
@@ -106,6 +113,11 @@ DATASHEET_DIR ?= doc
 datasheet: $(STAMP)
 	@[ -f $(RUN)/kaza_quad/report.json ] || { echo "no sign-off run in $(RUN); make signoff (or make check) writes one" >&2; exit 2; }
 	$(PYTHON) -m kaza_quad.datasheet --build $(RUN) --out $(DATASHEET_DIR)
+
+# README sections 1 and 2 are written from doc/macro.md, which the datasheet
+# reads as well.
+readme: $(STAMP)
+	$(PYTHON) -m kaza_quad.datasheet.readme README.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

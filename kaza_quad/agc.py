@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from kaza_quad.measure import (AMP_TARGET_A, MeasurementError, NoOscillation,
-                               amp_ua, load_columns, resample)
-from kaza_quad.decks import ROOT, bench_main, plain, run_at_code
+from kaza_quad.constants import ROOT
+from kaza_quad.decks import bench_main, plain
+from kaza_quad.measure import AMP_TARGET_A, MeasurementError, NoOscillation, amp_ua, load_columns, resample
+from kaza_quad.model import run_at_code
 
 AGC_DECK = ROOT / "benches" / "agc.sp"
 

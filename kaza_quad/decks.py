@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# decks.py -- ngspice deck assembly, runs and the corner's trim code
+# decks.py -- ngspice deck assembly, runs and bench entry points
 # ------------------------------------------------------------------------------
 
 import numbers
@@ -11,18 +11,12 @@ import sys
 import traceback
 from pathlib import Path
 
+from kaza_quad.constants import CODE_MAX, CODE_MIN, ROOT, TRIM_TEMP_C, TRIM_VDD_V
 from kaza_quad.measure import MeasurementError, WaveformError
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
-
-CODE_MIN    = 0
-CODE_MAX    = 63
-TRIM_TEMP_C = 27
-TRIM_VDD_V  = 1.2
-
-ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
@@ -101,19 +95,6 @@ def run_spice(deck, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
-
-
-def run_at_code(deck, folder, header, netlist):
-    """Run deck at the corner's own temperature and supply, with the code that
-    the model search lands at 27 C and 1.2 V on the corner's process.
-
-    Returns (code, the deck's printed figures). The deck runs in folder/NAME,
-    NAME being the deck's file name without its suffix.
-    """
-    from kaza_quad.model import model_search
-    code, _, _, _ = model_search(Path(folder) / "model", header, netlist)
-    printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
-    return code, printed
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kaza_quad.decks import ROOT, DeckError, run_spice
+from kaza_quad.constants import ROOT
+from kaza_quad.decks import DeckError, run_spice
 
 # ------------------------------------------------------------------------------
 # Sweep settings

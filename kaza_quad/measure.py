@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kaza_quad.constants import REFERENCE_CLOCK_HZ
+
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
@@ -26,7 +28,6 @@ OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd",
 MIN_ROWS           = 300
 HYSTERESIS_RATIO   = 0.25
 GATE_HYSTERESIS_A  = 0.05 * AMP_TARGET_A
-REFERENCE_CLOCK_HZ = 48e6
 
 FIGURES = (
     "freq_mhz",

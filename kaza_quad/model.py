@@ -2,6 +2,8 @@
 # model.py -- Verilog-A model fit, model runs and the model bench
 # ------------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import json
 import math
 import re
@@ -11,16 +13,20 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from kaza_quad.decks import (CODE_MAX, CODE_MIN, ROOT, TRIM_TEMP_C, TRIM_VDD_V, DeckError, check_code, deck_text,
-                             run_spice, setting, simulation_main)
+from kaza_quad.constants import CODE_MAX, CODE_MIN, ROOT, TRIM_TEMP_C, TRIM_VDD_V
+from kaza_quad.decks import DeckError, check_code, deck_text, run_spice, setting, simulation_main
 from kaza_quad.measure import MeasurementError, WaveformError, count_frequency, load_columns
+from kaza_quad.search import bisect_code
+from kaza_quad.transient import transistor_frequency
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
 
 FIT_DECK      = ROOT / "benches" / "model_ac.sp"
+SEARCH_STEP   = ROOT / "benches" / "loop_search.ctl"
 MODEL_VA      = ROOT / "model" / "kq_osc.va"
 SWEEP_FILE    = "model_ac_{code}.dat"
 SWEEP_COLUMNS = ("ha_re", "ha_im", "hb_re", "hb_im", "za_re", "za_im", "zb_re", "zb_im", "zr_re", "zr_im")
@@ -145,34 +151,17 @@ SCALE     = np.array([1.0, 10e-9, 10e-9, 1e-6, 1e-15, 100.0, 10e-6, 1e-12, 80e-1
 START     = np.array([1.0, 2.0, 0.5, 1.0, 3.0, 2.0, 1.0, 6.2, 1.0])
 POSITIVE  = ("tau", "tn", "rf", "lf", "c0")
 
+# solver budgets, in calls of the residual
+STRUCTURE_EVALUATIONS = 4000
+CODE_EVALUATIONS      = 200
+JOINT_EVALUATIONS     = 3000
 
-def levenberg_marquardt(residual, x, iterations=200):
-    """Least squares of residual(x) from x, with a forward-difference Jacobian."""
-    x = np.asarray(x, dtype=float)
-    damping = 1e-3
-    r = residual(x)
-    cost = r @ r
-    for _ in range(iterations):
-        jacobian = np.empty((len(r), len(x)))
-        for j in range(len(x)):
-            dx = np.zeros_like(x)
-            dx[j] = 1e-6 * max(1.0, abs(x[j]))
-            jacobian[:, j] = (residual(x + dx) - r) / dx[j]
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial = residual(x + step)
-            if np.all(np.isfinite(trial)) and trial @ trial < cost:
-                x, r, cost = x + step, trial, trial @ trial
-                damping = max(damping / 5, 1e-9)
-                break
-            damping *= 5
-            if damping > 1e9:
-                return x, r
-        if np.max(np.abs(step)) < 1e-9:
-            break
-    return x, r
+
+def solve(residual, x, evaluations):
+    """Least squares of residual(x) from x, Levenberg-Marquardt with a
+    forward-difference Jacobian, at most evaluations calls of residual."""
+    result = least_squares(residual, np.asarray(x, dtype=float), method="lm", max_nfev=evaluations)
+    return result.x, result.fun
 
 
 def _section_data(sweep, name):
@@ -209,7 +198,7 @@ def fit_structure(sweeps, name, r_ohm, held=None):
     # Iz is -Iin at low frequency, so k takes the opposite sign of the transfer there
     start = START.copy()
     start[0] = -1.0 if np.real(_section_data(sweeps[min(sweeps)], name)[0][0]) > 0 else 1.0
-    x, _ = levenberg_marquardt(structure, start[free])
+    x, _ = solve(structure, start[free], STRUCTURE_EVALUATIONS)
     section = parameters(x)
     bad = [key for key in POSITIVE if not section[key] >= 0]
     if bad:
@@ -218,7 +207,7 @@ def fit_structure(sweeps, name, r_ohm, held=None):
     capacitances = []
     for code, sweep in sweeps.items():
         guess = section["c0"] + section["clsb"] * code
-        y, _ = levenberg_marquardt(lambda y: _misfit(section, code, y[0] * guess, sweep, name), np.array([1.0]))
+        y, _ = solve(lambda y: _misfit(section, code, y[0] * guess, sweep, name), np.array([1.0]), CODE_EVALUATIONS)
         capacitances.append(y[0] * guess)
     return section, capacitances
 
@@ -244,7 +233,7 @@ def fit_section(sweeps, name, r_ohm):
                                for code, sweep in sweeps.items()])
 
     start = np.concatenate(([section[key] for key in names], weights)) / scale
-    x, _ = levenberg_marquardt(joint, start, iterations=50)
+    x, _ = solve(joint, start, JOINT_EVALUATIONS)
     section = dict(zip(names, x[:len(names)] * scale[:len(names)]), r=r_ohm)
     section.update(zip(BANK_NAMES, x[len(names):] * scale[len(names):]))
     bad = [key for key in POSITIVE if key in section and not section[key] >= 0]
@@ -396,7 +385,6 @@ def model_table(folder, osdi, model):
 
 
 def model_code(table):
-    from kaza_quad.trim import bisect_code
     return bisect_code(lambda code: table[code])
 
 
@@ -412,6 +400,59 @@ def model_search(folder, header, netlist):
     return model_code(table), model, table, osdi
 
 
+def search_key(header, netlist):
+    """Hash of everything the model search reads.
+
+    Comment lines are left out, and so are the header's temperature and
+    supply, which the search sets to 27 C and 1.2 V after the header.
+    """
+    digest = hashlib.sha256()
+    for path in (header, netlist, FIT_DECK, SEARCH_STEP, MODEL_VA):
+        lines = Path(path).read_text().splitlines()
+        kept = [line for line in lines if not line.startswith("*")
+                and not re.match(r"(?i)\.temp\b|\.param\s+vdd\s*=", line)]
+        digest.update("\n".join(kept).encode() + b"\0")
+    digest.update(repr((FIT_CODES, TRIM_TEMP_C, TRIM_VDD_V)).encode())
+    return digest.hexdigest()[:16]
+
+
+def corner_search(run_folder, header, netlist):
+    """model_search for a bench run, done once for every bench of a sign-off
+    run that reads the same process and cells.
+
+    A run folder of signoff (CONFIG/spec/BENCH/CORNER) shares the search in
+    CONFIG/model_search/KEY, where the first bench runs it and the others wait
+    on its lock. Any other folder runs its own search in run_folder/model.
+    """
+    run_folder = Path(run_folder)
+    if run_folder.parent.parent.name != "spec":
+        return model_search(run_folder / "model", header, netlist)
+    shared = run_folder.parents[2] / "model_search" / search_key(header, netlist)
+    shared.mkdir(parents=True, exist_ok=True)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "model_search.txt").write_text(f"model search in {shared}\n")
+    result = shared / "search.json"
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not result.is_file():
+            code, model, table, osdi = model_search(shared, header, netlist)
+            result.write_text(json.dumps({"code": code, "model": model, "table": table, "osdi": str(osdi)}))
+        found = json.loads(result.read_text())
+    return found["code"], found["model"], found["table"], Path(found["osdi"])
+
+
+def run_at_code(deck, folder, header, netlist):
+    """Run deck at the corner's own temperature and supply, with the code that
+    the model search lands at 27 C and 1.2 V on the corner's process.
+
+    Returns (code, the deck's printed figures). The deck runs in folder/NAME,
+    NAME being the deck's file name without its suffix.
+    """
+    code, _, _, _ = corner_search(folder, header, netlist)
+    printed = run_spice(deck_text(deck, header, netlist, code, at_trim_point=False), Path(folder) / Path(deck).stem)
+    return code, printed
+
+
 # ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
@@ -422,15 +463,6 @@ def write_csv(path, header, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def transistor_frequency(folder, header, netlist, code, temp_c=None, vdd_v=None):
-    """Whole-macro transient at code, at the corner's own conditions unless given."""
-    from kaza_quad.trim import TRACE_FILE, TRAN_DECK, trace_frequency_hz
-    at_trim_point = temp_c is not None
-    run_spice(deck_text(TRAN_DECK, header, netlist, code, at_trim_point=at_trim_point, temp_c=temp_c, vdd_v=vdd_v),
-              folder)
-    return trace_frequency_hz(Path(folder) / TRACE_FILE)
-
-
 def model_bench(folder, header, netlist):
     folder = Path(folder)
     started = time.monotonic()
@@ -439,7 +471,7 @@ def model_bench(folder, header, netlist):
     fits = {}
 
     # trim code on the model at 27 C and 1.2 V
-    code, trim_model, table, osdi = model_search(folder, header, netlist)
+    code, trim_model, table, osdi = corner_search(folder, header, netlist)
     fits[condition_key(TRIM_TEMP_C, TRIM_VDD_V)] = trim_model
     write_csv(folder / "freq_code.csv", ("code", "model_hz"), [(c, f) for c, f in enumerate(table)])
 

@@ -7,8 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kaza_quad.decks import ROOT, DeckError, bench_main, plain, run_at_code
+from kaza_quad.constants import ROOT
+from kaza_quad.decks import DeckError, bench_main, plain
 from kaza_quad.measure import MeasurementError, load_osc, measure_osc, measure_ready
+from kaza_quad.model import run_at_code
 
 OSC_DECK      = ROOT / "benches" / "osc.sp"
 COSIM_TOP     = "kq_ctrl_cosim"

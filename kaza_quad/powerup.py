@@ -7,9 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from kaza_quad.constants import ROOT
+from kaza_quad.decks import bench_main
 from kaza_quad.measure import (STARTUP_FRACTION, MeasurementError, WaveformError, amp_ua, check_sustained,
                                envelope, frequency_hz, load_columns)
-from kaza_quad.decks import ROOT, bench_main, run_at_code
+from kaza_quad.model import run_at_code
 
 POWERUP_DECK = ROOT / "benches" / "powerup.sp"
 

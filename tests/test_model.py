@@ -2,6 +2,8 @@
 # test_model.py -- model fit on made-up sections, sweep reading, model search
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from kaza_quad import model
 from kaza_quad.decks import DeckError
 from kaza_quad.measure import load_columns
 from kaza_quad.model import FitError
+from kaza_quad.osc import OSC_DECK
 
 # ------------------------------------------------------------------------------
 # Made-up sections
@@ -192,12 +195,10 @@ def test_model_transient_follows_the_section_equations(tmp_path):
 
 
 def test_run_at_code_takes_the_model_code(tmp_path, monkeypatch):
-    from kaza_quad import decks
-    from kaza_quad.osc import OSC_DECK
     runs = []
     monkeypatch.setattr(model, "model_search", lambda folder, header, netlist: (31, {}, [], None))
-    monkeypatch.setattr(decks, "run_spice", lambda deck, folder: runs.append((deck, folder)) or {"idd_ma": 0.7})
-    code, printed = decks.run_at_code(OSC_DECK, tmp_path, "header.spice", "cells.spice")
+    monkeypatch.setattr(model, "run_spice", lambda deck, folder: runs.append((deck, folder)) or {"idd_ma": 0.7})
+    code, printed = model.run_at_code(OSC_DECK, tmp_path, "header.spice", "cells.spice")
     assert (code, printed) == (31, {"idd_ma": 0.7})
     deck, folder = runs[0]
     assert folder == tmp_path / "osc"
@@ -258,3 +259,31 @@ def test_code_list_of_the_block_simulation():
         model.with_codes("title\n.end\n", (25,))
     with pytest.raises(DeckError):
         model.with_codes(deck, (64,))
+
+
+def test_benches_of_one_corner_share_one_model_search(tmp_path, monkeypatch):
+    calls = []
+
+    def search(folder, header, netlist):
+        calls.append(folder)
+        return 27, {"vctl_one": 0.55}, [1.0e6 + code for code in range(64)], Path(folder) / "osdi" / "kq_osc.osdi"
+
+    monkeypatch.setattr(model, "model_search", search)
+    header, netlist, other = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "other.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    netlist.write_text("* The cells of bench osc\n.subckt kq_core a b\n.ends\n")
+    other.write_text("* The cells of bench osc\n.subckt kq_core a c\n.ends\n")
+    trim_header = tmp_path / "trim_header.spice"
+    trim_header.write_text("* tt temp=27 vdd=1.2\n.lib models.lib mos_tt\n.temp -40\n.param vdd=1.14\n")
+
+    config = tmp_path / "kaza_quad" / "spec"
+    first = model.corner_search(config / "osc" / "tt", header, netlist)
+    second = model.corner_search(config / "agc" / "tt", trim_header, netlist)
+    assert first == second and first[0] == 27 and len(calls) == 1
+    assert calls[0].parent == tmp_path / "kaza_quad" / "model_search"
+    assert "model search in" in (config / "agc" / "tt" / "model_search.txt").read_text()
+
+    # other cells, or a folder outside a sign-off run, search on their own
+    model.corner_search(config / "powerup" / "tt", header, other)
+    model.corner_search(tmp_path / "manual", header, netlist)
+    assert len(calls) == 3 and calls[2] == tmp_path / "manual" / "model"

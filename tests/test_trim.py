@@ -2,15 +2,17 @@
 # test_trim.py -- trim code search on made-up frequency tables
 # ------------------------------------------------------------------------------
 
+import re
 import tomllib
 
 import numpy as np
 import pytest
 
 from conftest import CASES
-from kaza_quad import decks, model, trim
+from kaza_quad import decks, transient, trim
+from kaza_quad.constants import RESET_CODE, ROOT
 from kaza_quad.measure import MeasurementError, WaveformError
-from kaza_quad.trim import TrimError, bisect_code, error_pct_of, step_search
+from kaza_quad.search import TrimError, bisect_code, error_pct_of, step_search
 
 
 def _table(name):
@@ -120,7 +122,7 @@ def test_bisect_beyond_the_bank_returns_the_end():
 def test_tran_deck_holds_the_code_and_trim_conditions(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
-    deck = decks.deck_text(trim.TRAN_DECK, header, netlist, code=41)
+    deck = decks.deck_text(transient.TRAN_DECK, header, netlist, code=41)
     lines = deck.splitlines()
     assert lines[1] == f".include {header}"
     assert lines[2] == f".include {netlist}"
@@ -150,32 +152,32 @@ def test_trace_frequency(tmp_path):
     t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
     f_hz = 0.9931e6
     envelope = 1 / (1 + np.exp(-(t - 12e-6) / 1.5e-6))
-    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 50e-6 * envelope * np.sin(2 * np.pi * f_hz * t))
-    assert trim.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
+    path = _write_trace(tmp_path / transient.TRACE_FILE, t, 50e-6 * envelope * np.sin(2 * np.pi * f_hz * t))
+    assert transient.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
 
 
 def test_trace_frequency_of_an_untrimmed_slow_corner(tmp_path):
     t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
     f_hz = 0.8213e6
     envelope = 1 / (1 + np.exp(-(t - 12e-6) / 1.5e-6))
-    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 50e-6 * envelope * np.sin(2 * np.pi * f_hz * t))
-    assert trim.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
+    path = _write_trace(tmp_path / transient.TRACE_FILE, t, 50e-6 * envelope * np.sin(2 * np.pi * f_hz * t))
+    assert transient.trace_frequency_hz(path) == pytest.approx(f_hz, rel=1.1 / 960)
 
 
 def test_slow_ringdown_fails(tmp_path):
     t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
-    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 60e-6 * np.exp(-t / 12e-6) * np.sin(2 * np.pi * 0.82e6 * t))
+    path = _write_trace(tmp_path / transient.TRACE_FILE, t, 60e-6 * np.exp(-t / 12e-6) * np.sin(2 * np.pi * 0.82e6 * t))
     with pytest.raises(MeasurementError):
-        trim.trace_frequency_hz(path)
+        transient.trace_frequency_hz(path)
 
 
 def test_trace_without_oscillation_fails(tmp_path):
     t = np.arange(0.0, 60e-6 + 5e-9, 10e-9)
-    path = _write_trace(tmp_path / trim.TRACE_FILE, t, 2e-6 * np.exp(-t / 5e-6) * np.sin(2 * np.pi * 1e6 * t))
+    path = _write_trace(tmp_path / transient.TRACE_FILE, t, 2e-6 * np.exp(-t / 5e-6) * np.sin(2 * np.pi * 1e6 * t))
     with pytest.raises(MeasurementError):
-        trim.trace_frequency_hz(path)
+        transient.trace_frequency_hz(path)
     with pytest.raises(WaveformError):
-        trim.trace_frequency_hz(tmp_path / "missing.dat")
+        transient.trace_frequency_hz(tmp_path / "missing.dat")
 
 
 # ------------------------------------------------------------------------------
@@ -195,14 +197,14 @@ def test_trim_from_the_model_code(tmp_path, monkeypatch):
         asked.append(code)
         return table[code]
 
-    monkeypatch.setattr(model, "model_search", search)
+    monkeypatch.setattr(trim, "corner_search", search)
     monkeypatch.setattr(trim, "transient_frequency_hz", transient)
     figures = trim.trim(tmp_path, "header.spice", "cells.spice")
     assert figures["model_code"] == 27
     assert figures["code"] == 25
     assert figures["model_code_offset"] == -2
     assert figures["freq_error_pct"] == pytest.approx(0.3404, abs=1e-3)
-    assert figures["untrimmed_error_pct"] == pytest.approx(error_pct_of(table[trim.RESET_CODE]))
+    assert figures["untrimmed_error_pct"] == pytest.approx(error_pct_of(table[RESET_CODE]))
     assert len(asked) == len(set(asked))
     rows = (tmp_path / trim.POINTS_FILE).read_text().splitlines()
     assert rows[0] == "code,transistor_hz,model_hz"
@@ -225,3 +227,9 @@ def test_simulation_main_prints_figures_or_fails(tmp_path, monkeypatch, capsys):
     assert decks.simulation_main("trim", "usage", {(): failing}, []) == 1
     assert capsys.readouterr().out == ""
     assert decks.simulation_main("trim", "usage", {(): failing}, ["--other"]) == 2
+
+
+def test_reset_code_is_the_rtl_reset_code():
+    rtl = (ROOT / "rtl" / "kq_ctrl.sv").read_text()
+    match = re.search(r"\bRESET_CODE\s*=\s*(?:\d+'[dD])?(\d+)", rtl)
+    assert match and int(match.group(1)) == RESET_CODE

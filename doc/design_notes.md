@@ -411,3 +411,15 @@ The two crossings in signoff/pending were run again on the design with XCap and 
 ## 31 Second circuit fault out of the model bench's range
 
 In the CI run of the README's results table the planted fault code_bus_reversed (entry 25) was not caught. The model's code at tt is 25, which the reversed bus turns into 38, and the transistors there run below 0.86 MHz, so the model bench's transient holds only 8 whole cycles in its last 10.5 us and prints no figure. signoff counts a row without a figure as an error, not as the failure that the fault expects, although the same run failed model_agreement at ss (1.070 MHz for the model's code 8) and ff (1.221 MHz for code 50). Before the FVF compensation and the two fixed units taken out (entry 27), code 38 ran at 0.904 MHz and the bench gave 10.3 %. The fault stays in the configuration and in signoff/pending as not caught. A second slip of the same kind, code bits 3 and 2 crossed where the bus enters the core (tests/faults/code_bits_crossed.patch), runs the transistors at code 21 for 25 at tt and 4 for 8 at ss, inside the bench's range, and leaves ff at code 50, where both bits are 0.
+
+## 32 Model fit on scipy's least_squares
+
+The model fit ran on a Levenberg-Marquardt solver written in the project, and the code search on the model sat in kaza_quad/trim.py, which kaza_quad/model.py reached through an import inside a function. The fit now calls scipy.optimize.least_squares (method "lm", the MINPACK solver, forward-difference Jacobian) with a budget in residual calls, and the bisection sits in kaza_quad/search.py below the model. The model bench at tt gave the same three figures before and after, well inside the fit's own residual.
+
+| Figure | Before (hand-written solver) | After (least_squares) |
+|---|---|---|
+| freq_agreement_pct | 0.243902 | 0.243902 |
+| temp_drift_pct | 1.70092 | 1.70092 |
+| fit_residual_pct | 0.331435 | 0.331434 |
+
+Both columns are `signoff sim signoff/kaza_quad.toml model --corner tt` on the extracted core, the first from the sign-off run of the commit before the change and the second from a copy with only the fit changed. The fits of the three corners' block simulations at 27 C and 1.2 V (from that sign-off run's trim bench) were also fitted again offline by both solvers. The rms residual agreed to seven digits at tt, ss and ff, no parameter moved by more than 4e-5 of its value, and each fit took about two thirds of the CPU time.
