@@ -63,6 +63,10 @@ Vlai    lai   half  0
 Rlbq    b_xo  lbq   1k
 Vlbq    lbq   half  0
 
+* Every analysis of the search solves the operating point again, and KLU
+* solves it in about two thirds of the time with the same figures.
+.option klu
+
 .control
 set num_threads=1
 op
@@ -70,44 +74,21 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 
 * ------------------------------------------------------------------------------
-* Search state
+* Search
 * ------------------------------------------------------------------------------
-* Phases 0 and 2 bisect the code on the zero-phase frequency (f falls as the
-* code rises), 1 and 3 bisect vctl for unity loop gain, 4 reads the outputs.
-set ftarget = 1e6
-set code = 32
-set clo = 0
-set chi = 63
-set fclo = -1
-set fchi = -1
-set vc = 0.6
-set vlo = 0.3
-set vhi = 1.0
-set vsteps = 0
-set phase = 0
-set best = 32
-set count = 0
+* The code is searched on the zero-phase frequency, then vctl for unity loop
+* gain, twice. The last vctl run is at the code and vctl found, so the
+* outputs are read there. A vctl run takes fz as a code run does, so the
+* second code search takes the last vctl run as its run at the first code.
+set search_target = 1e6
+set search_code = 32
+set search_passes = 2
+set search_vctl_steps = 9
+set search_reuse = 1
+set search_stage = 0
+source $ROOT/benches/loop_search.ctl
 
-while $count < 40
-  let count = $count + 1
-  set count = "$&count"
-
-  * code bits and vctl
-  let c = $code
-  let bit5 = $vddv*(floor(c/32) - 2*floor(c/64))
-  let bit4 = $vddv*(floor(c/16) - 2*floor(c/32))
-  let bit3 = $vddv*(floor(c/8) - 2*floor(c/16))
-  let bit2 = $vddv*(floor(c/4) - 2*floor(c/8))
-  let bit1 = $vddv*(floor(c/2) - 2*floor(c/4))
-  let bit0 = $vddv*(c - 2*floor(c/2))
-  alter vc5 dc = $&bit5
-  alter vc4 dc = $&bit4
-  alter vc3 dc = $&bit3
-  alter vc2 dc = $&bit2
-  alter vc1 dc = $&bit1
-  alter vc0 dc = $&bit0
-  alter vctl dc = $vc
-
+while $search_stage < 3
   * zero-phase frequency of the broken loop
   ac dec 200 300k 3meg
   let loopgain = i(vret)
@@ -115,96 +96,39 @@ while $count < 40
   meas ac fzero when loopphase=0 fall=1
   set fz = "$&fzero"
 
-  * loop and outputs at that frequency
-  ac lin 1 $fz $fz
-  let loopgain = i(vret)
-  let gmag = mag(loopgain)
-  set gz = "$&gmag"
-  let iq = i(vlai)/i(vlbq)
-  let angle = 180/pi*ph(iq)
-  let ratio = mag(iq)
-  set angle = "$&angle"
-  set ratio = "$&ratio"
+  * Loop and outputs at that frequency. The code search reads fz alone, so
+  * this second analysis, which solves the operating point again, is left
+  * out there. A second code search that keeps the code runs no vctl search,
+  * so f0 is taken here and not from the last run.
+  if $search_stage = 2
+    set f0 = $fz
+    ac lin 1 $fz $fz
+    let loopgain = i(vret)
+    let gmag = mag(loopgain)
+    set gz = "$&gmag"
+    let iq = i(vlai)/i(vlbq)
+    let angle = 180/pi*ph(iq)
+    let ratio = mag(iq)
+    set angle = "$&angle"
+    set ratio = "$&ratio"
+    set search_gain = $gz
+  end
   destroy all
 
-  * update the state
-  if $phase = 0 | $phase = 2
-    if $fz > $ftarget
-      set clo = $code
-      set fclo = $fz
-    else
-      set chi = $code
-      set fchi = $fz
-    end
-    if $chi - $clo > 1
-      let c = floor(($clo + $chi)/2)
-      set code = "$&c"
-    else
-      if $fclo < 0
-        set best = $chi
-      else
-        if $fchi < 0
-          set best = $clo
-        else
-          if $fclo - $ftarget < $ftarget - $fchi
-            set best = $clo
-          else
-            set best = $chi
-          end
-        end
-      end
-      set code = $best
-      set vlo = 0.3
-      set vhi = 1.0
-      set vsteps = 0
-      let ph = $phase + 1
-      set phase = "$&ph"
-    end
-  else
-    if $phase = 1 | $phase = 3
-      if $vsteps > 0
-        if $gz < 1
-          set vlo = $vc
-        else
-          set vhi = $vc
-        end
-      end
-      let vsteps = $vsteps + 1
-      set vsteps = "$&vsteps"
-      if $vsteps > 9
-        let ph = $phase + 1
-        set phase = "$&ph"
-        if $phase = 2
-          set clo = 0
-          set chi = 63
-          set fclo = -1
-          set fchi = -1
-          set code = $best
-        end
-      else
-        let v = ($vlo + $vhi)/2
-        set vc = "$&v"
-      end
-    else
-      set fbest = $fz
-      set gbest = $gz
-      set abest = $angle
-      set rbest = $ratio
-      set count = 99
-    end
-  end
+  set search_figure = $fz
+  source $ROOT/benches/loop_search.ctl
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let code_v = $best
+let code_v = $code
 let vctl_v = $vc
-let f0_mhz = $fbest/1e6
-let loop_gain = $gbest
-let iq_phase_deg = $abest
-let r = $rbest
-if $rbest < 1
+let f0_mhz = $f0/1e6
+let loop_gain = $gz
+let iq_phase_deg = $angle
+let r = $ratio
+if $ratio < 1
   let r = 1/r
 end
 let amp_match_pct = 100*(r - 1)

@@ -73,6 +73,10 @@ XRp4    rp3  0    0  rppd w=1u l=15.2u
 Vpu     pu   0  dc 0 ac 1
 XCu     pu   0     cap_cmim w=7.3u l=7.3u
 
+* Every analysis of the search solves the operating point again, and KLU
+* solves it in about two thirds of the time with the same figures.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -86,33 +90,18 @@ set vddv = "$&vddv"
 * ------------------------------------------------------------------------------
 * vctl is bisected for unity loop gain at the zero-phase frequency of code
 * 25. A failed meas keeps the -1 set here, and stops the search.
-let c = 25
-let bit5 = $vddv*(floor(c/32) - 2*floor(c/64))
-let bit4 = $vddv*(floor(c/16) - 2*floor(c/32))
-let bit3 = $vddv*(floor(c/8) - 2*floor(c/16))
-let bit2 = $vddv*(floor(c/4) - 2*floor(c/8))
-let bit1 = $vddv*(floor(c/2) - 2*floor(c/4))
-let bit0 = $vddv*(c - 2*floor(c/2))
-alter vc5 dc = $&bit5
-alter vc4 dc = $&bit4
-alter vc3 dc = $&bit3
-alter vc2 dc = $&bit2
-alter vc1 dc = $&bit1
-alter vc0 dc = $&bit0
-
-set vlo = 0.3
-set vhi = 1.0
-set vc = 0.65
+set search_code = 25
+set search_passes = 0
+set search_vctl_steps = 11
+set search_stage = 0
+source $ROOT/benches/loop_search.ctl
 set failed = 0
-set vsteps = 0
-while $vsteps < 10
-  let vsteps = $vsteps + 1
-  set vsteps = "$&vsteps"
-  alter vctl dc = $vc
+set fz = 0
 
+while $search_stage < 3
   * After the first step only 0.8 to 1.25 times the last zero-phase
   * frequency is swept, at the same density.
-  if $vsteps = 1
+  if $fz = 0
     ac dec 100 300k 3meg
   else
     let flo = $fz*0.8
@@ -126,20 +115,16 @@ while $vsteps < 10
   set fz = "$&fzero"
   if $fz < 0
     set failed = 1
-    set vsteps = 99
-  else
-    let gmag = mag(loopgain)
-    meas ac gzero find gmag when loopphase=0 fall=1
-    set gz = "$&gzero"
-    if $gz < 1
-      set vlo = $vc
-    else
-      set vhi = $vc
-    end
-    let v = ($vlo + $vhi)/2
-    set vc = "$&v"
+    destroy all
+    break
   end
+  let gmag = mag(loopgain)
+  meas ac gzero find gmag when loopphase=0 fall=1
+  set gz = "$&gzero"
   destroy all
+
+  set search_gain = $gz
+  source $ROOT/benches/loop_search.ctl
 end
 
 * ------------------------------------------------------------------------------
@@ -149,7 +134,6 @@ end
 * fit, a code and its neighbours for a fit near one code) and reads one file
 * for each code.
 if $failed = 0
-  alter vctl dc = $vc
   foreach code 0 1 2 3 4 5 6 8 9 10 12 16 17 18 20 21 24 25 31 32 33 34 36 40 42 47 48 55 59 61 62 63
     let c = $code
     let bit5 = $vddv*(floor(c/32) - 2*floor(c/64))

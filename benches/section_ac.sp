@@ -90,6 +90,10 @@ XRp4    rp3  0    0  rppd w=1u l=15.2u
 Vpu     pu   0  dc 0 ac 1
 XCu     pu   0     cap_cmim w=7.3u l=7.3u
 
+* Every analysis of the search solves the operating point again, and KLU
+* solves it in about two thirds of the time with the same figures.
+.option klu
+
 .control
 set num_threads=1
 op
@@ -97,52 +101,30 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 
 * ------------------------------------------------------------------------------
-* Search state
+* Search and reads
 * ------------------------------------------------------------------------------
-* Phases 0 and 2 bisect the code on the zero-phase frequency (f falls as the
-* code rises), 1 and 3 bisect vctl for unity loop gain, 4 reads the outputs,
-* 5 and 6 take the parasitic pull at codes 0 and 63 and, at 63, the FVF input
-* impedance.
-set ftarget = 1e6
-set code = 32
-set clo = 0
-set chi = 63
-set fclo = -1
-set fchi = -1
-set vc = 0.6
-set vlo = 0.3
-set vhi = 1.0
-set vsteps = 0
-set phase = 0
-set best = 32
-set count = 0
+* The code is searched on the zero-phase frequency, then vctl for unity loop
+* gain, twice. The outputs are then read at the code and vctl found, and the
+* parasitic pull at codes 0 and 63, where the FVF input impedance is taken
+* too. Every read sweeps the whole band. The vctl runs sweep a narrower band
+* than the code runs, so the second code search runs its first code again.
+set search_target = 1e6
+set search_code = 32
+set search_passes = 2
+set search_vctl_steps = 9
+set search_reuse = 0
+set search_stage = 0
+source $ROOT/benches/loop_search.ctl
+set reads = 0
 
-while $count < 40
-  let count = $count + 1
-  set count = "$&count"
-
-  * code bits and vctl
-  let c = $code
-  let bit5 = $vddv*(floor(c/32) - 2*floor(c/64))
-  let bit4 = $vddv*(floor(c/16) - 2*floor(c/32))
-  let bit3 = $vddv*(floor(c/8) - 2*floor(c/16))
-  let bit2 = $vddv*(floor(c/4) - 2*floor(c/8))
-  let bit1 = $vddv*(floor(c/2) - 2*floor(c/4))
-  let bit0 = $vddv*(c - 2*floor(c/2))
-  alter vc5 dc = $&bit5
-  alter vc4 dc = $&bit4
-  alter vc3 dc = $&bit3
-  alter vc2 dc = $&bit2
-  alter vc1 dc = $&bit1
-  alter vc0 dc = $&bit0
-  alter vctl dc = $vc
-
+while $reads < 3
   * Zero-phase frequency of the broken loop. A vctl step moves it by a few
   * tenths of a percent, so the vctl searches sweep only 0.8 to 1.25 times
-  * the last one, at the same density.
-  if $phase = 1 | $phase = 3
-    let flo = $fz*0.8
-    let fhi = $fz*1.25
+  * search_figure, the one the search holds from the run before, at the same
+  * density.
+  if $search_stage = 2
+    let flo = $search_figure*0.8
+    let fhi = $search_figure*1.25
     ac dec 200 $&flo $&fhi
   else
     ac dec 200 300k 3meg
@@ -171,114 +153,62 @@ while $count < 40
   set ratio = "$&rzero"
   destroy all
 
-  * update the state
-  if $phase = 0 | $phase = 2
-    if $fz > $ftarget
-      set clo = $code
-      set fclo = $fz
-    else
-      set chi = $code
-      set fchi = $fz
-    end
-    if $chi - $clo > 1
-      let c = floor(($clo + $chi)/2)
-      set code = "$&c"
-    else
-      if $fclo < 0
-        set best = $chi
-      else
-        if $fchi < 0
-          set best = $clo
-        else
-          if $fclo - $ftarget < $ftarget - $fchi
-            set best = $clo
-          else
-            set best = $chi
-          end
-        end
-      end
-      set code = $best
-      set vlo = 0.3
-      set vhi = 1.0
-      set vsteps = 0
-      let ph = $phase + 1
-      set phase = "$&ph"
-    end
+  if $search_stage < 3
+    set search_figure = $fz
+    set search_gain = $gz
+    source $ROOT/benches/loop_search.ctl
   else
-    if $phase = 1 | $phase = 3
-      if $vsteps > 0
-        if $gz < 1
-          set vlo = $vc
-        else
-          set vhi = $vc
-        end
-      end
-      let vsteps = $vsteps + 1
-      set vsteps = "$&vsteps"
-      if $vsteps > 9
-        let ph = $phase + 1
-        set phase = "$&ph"
-        if $phase = 2
-          set clo = 0
-          set chi = 63
-          set fclo = -1
-          set fchi = -1
-          set code = $best
-        end
-      else
-        let v = ($vlo + $vhi)/2
-        set vc = "$&v"
-      end
-    else
-      if $phase = 4
-        set fbest = $fz
-        set gbest = $gz
-        set abest = $angle
-        set rbest = $ratio
+    let next = $reads + 1
+    set reads = "$&next"
 
-
-        set code = 0
-        set phase = 5
-      else
-        if $phase = 5
-          set f0 = $fz
-          set code = 63
-          set phase = 6
-        else
-          set f63 = $fz
-
-          * FVF input impedance at 1 MHz under the section's own drive, at
-          * code 63, where every bank unit is switched to nin, so the test
-          * current and the x- stack's current, less R's current, enter nin.
-          * R's current comes from the lone R. Section B's C current takes
-          * section A's admittance, since both run at the same code. The p and
-          * n inputs couple through vb, so n reads about 20 % below a drive at
-          * nin alone.
-          ac lin 1 1meg 1meg
-          let rr = -1/i(vpr)
-          let ira = (v(a_in) - v(xcore.a_pin))/rr
-          let ica = 1 + i(vdrive) - ira
-          let yc = ica/(v(a_in) - v(xcore.a_nin))
-          let irb = (v(ab) - v(xcore.b_pin))/rr
-          let icb = (v(ab) - v(xcore.b_nin))*yc
-          let zpa = mag(v(xcore.a_pin)/ira)
-          let zpb = mag(v(xcore.b_pin)/irb)
-          let zna = mag(v(xcore.a_nin)/ica)
-          let znb = mag(v(xcore.b_nin)/icb)
-          let zp = zpa
-          if zpb > zpa
-            let zp = zpb
-          end
-          let zn = zna
-          if znb > zna
-            let zn = znb
-          end
-          set rinp = "$&zp"
-          set rinn = "$&zn"
-          destroy all
-          set count = 99
-        end
+    * outputs at the trim, then codes 0 and 63
+    if $reads = 1
+      set fbest = $fz
+      set gbest = $gz
+      set abest = $angle
+      set rbest = $ratio
+      foreach bit vc5 vc4 vc3 vc2 vc1 vc0
+        alter $bit dc = 0
       end
+    end
+    if $reads = 2
+      set f0 = $fz
+      foreach bit vc5 vc4 vc3 vc2 vc1 vc0
+        alter $bit dc = $vddv
+      end
+    end
+    if $reads = 3
+      set f63 = $fz
+
+      * FVF input impedance at 1 MHz under the section's own drive, at
+      * code 63, where every bank unit is switched to nin, so the test
+      * current and the x- stack's current, less R's current, enter nin.
+      * R's current comes from the lone R. Section B's C current takes
+      * section A's admittance, since both run at the same code. The p and
+      * n inputs couple through vb, so n reads about 20 % below a drive at
+      * nin alone.
+      ac lin 1 1meg 1meg
+      let rr = -1/i(vpr)
+      let ira = (v(a_in) - v(xcore.a_pin))/rr
+      let ica = 1 + i(vdrive) - ira
+      let yc = ica/(v(a_in) - v(xcore.a_nin))
+      let irb = (v(ab) - v(xcore.b_pin))/rr
+      let icb = (v(ab) - v(xcore.b_nin))*yc
+      let zpa = mag(v(xcore.a_pin)/ira)
+      let zpb = mag(v(xcore.b_pin)/irb)
+      let zna = mag(v(xcore.a_nin)/ica)
+      let znb = mag(v(xcore.b_nin)/icb)
+      let zp = zpa
+      if zpb > zpa
+        let zp = zpb
+      end
+      let zn = zna
+      if znb > zna
+        let zn = znb
+      end
+      set rinp = "$&zp"
+      set rinn = "$&zn"
+      destroy all
     end
   end
 end
@@ -286,7 +216,7 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let code_v = $best
+let code_v = $code
 let vctl_v = $vc
 let f0_mhz = $fbest/1e6
 let loop_gain = $gbest

@@ -90,6 +90,10 @@ XRpt    pt   0  0  rppd w=1u l=30u
 Vpd     pd   0  dc 0.1
 XRpd    pd   0  0  rppd w=1u l=36u
 
+* Every analysis of the search solves the operating point again, and KLU
+* solves it in about two thirds of the time with the same figures.
+.option klu
+
 .control
 set num_threads=1
 op
@@ -103,40 +107,17 @@ set rdegen = "$&rdegen"
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* Phase 0 bisects the code on the x+ phase at 1 MHz, which is -90 degrees at
-* the section's own f0 and falls as the code rises. Phase 1 bisects vctl on
-* the product of the x+ and x- gains.
-set code = 32
-set clo = 0
-set chi = 63
-set plo = 999
-set phi = -999
-set vc = 0.6
-set vlo = 0.3
-set vhi = 1.0
-set vsteps = 0
-set phase = 0
-set count = 0
+* The code is bisected on the x+ phase at 1 MHz, which is -90 degrees at the
+* section's own f0 and falls as the code rises. vctl is then bisected on the
+* product of the x+ and x- gains.
+set search_target = -90
+set search_code = 32
+set search_passes = 1
+set search_vctl_steps = 10
+set search_stage = 0
+source $ROOT/benches/loop_search.ctl
 
-while $count < 30
-  let count = $count + 1
-  set count = "$&count"
-
-  let c = $code
-  let bit5 = $vddv*(floor(c/32) - 2*floor(c/64))
-  let bit4 = $vddv*(floor(c/16) - 2*floor(c/32))
-  let bit3 = $vddv*(floor(c/8) - 2*floor(c/16))
-  let bit2 = $vddv*(floor(c/4) - 2*floor(c/8))
-  let bit1 = $vddv*(floor(c/2) - 2*floor(c/4))
-  let bit0 = $vddv*(c - 2*floor(c/2))
-  alter vc5 dc = $&bit5
-  alter vc4 dc = $&bit4
-  alter vc3 dc = $&bit3
-  alter vc2 dc = $&bit2
-  alter vc1 dc = $&bit1
-  alter vc0 dc = $&bit0
-  alter vctl dc = $vc
-
+while $search_stage < 3
   ac lin 1 1meg 1meg
   let gp = i(vxp)
   let gn = i(vxn)
@@ -146,44 +127,9 @@ while $count < 30
   set gprod = "$&gprod"
   destroy all
 
-  if $phase = 0
-    if $pdeg > -90
-      set clo = $code
-      set plo = $pdeg
-    else
-      set chi = $code
-      set phi = $pdeg
-    end
-    if $chi - $clo > 1
-      let c = floor(($clo + $chi)/2)
-      set code = "$&c"
-    else
-      let elo = abs($plo + 90)
-      let ehi = abs($phi + 90)
-      if elo < ehi
-        set code = $clo
-      else
-        set code = $chi
-      end
-      set phase = 1
-    end
-  else
-    if $vsteps > 0
-      if $gprod < 1
-        set vlo = $vc
-      else
-        set vhi = $vc
-      end
-    end
-    let vsteps = $vsteps + 1
-    set vsteps = "$&vsteps"
-    if $vsteps > 10
-      set count = 99
-    else
-      let v = ($vlo + $vhi)/2
-      set vc = "$&v"
-    end
-  end
+  set search_figure = $pdeg
+  set search_gain = $gprod
+  source $ROOT/benches/loop_search.ctl
 end
 
 * ------------------------------------------------------------------------------
