@@ -83,7 +83,9 @@ Vlq     lq    half  0
 .control
 set num_threads=1
 save v(vctl) v(vctl_ota) i(Vli)
-tran 10n 150u 0 10n
+* The margin reads the envelope, which moved by under 0.1 deg at tt and ss
+* and 0.9 deg at ff against a 10 ns step.
+tran 20n 150u 0 20n
 let iout = i(Vli)
 let vctl = v(vctl)
 let vota = v(vctl_ota)

@@ -126,9 +126,17 @@ Vli     li    half  0
 Rlq     qout  lq  1k
 Vlq     lq    half  0
 
+* The event solution is not alternated with the analog one at the operating
+* point. At ss the alternation ran gmin and source stepping and the transient
+* operating point a second time, for bridge outputs that are low either way.
+.option noopalter
+
 .control
 set num_threads=1
 save i(Vli) i(Vlq) i(Vdd) v(en) v(ready)
+* ngspice cuts trtol to 1 in a deck with A devices. xtrtol keeps the default
+* of 7 that the trim transient runs with, so both count the same frequency.
+set xtrtol=7
 tran 10n 181u 0 10n
 let iout = i(Vli)
 let qout = i(Vlq)

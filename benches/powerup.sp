@@ -54,7 +54,9 @@ set num_threads=1
 save i(Vli) i(Vlq) v(vdd)
 * 140 us past the ramp, because at tt the envelope still moves by 5 % 50 us
 * after it, and the steady check reads the last 60 us.
-tran 10n 150u 0 10n
+* The start-up reads the envelope, which moved by under 0.5 us at every
+* corner against a 10 ns step. A 40 ns step stops at iref_s.
+tran 20n 150u 0 20n
 let iout = i(Vli)
 let qout = i(Vlq)
 let vsupply = v(vdd)

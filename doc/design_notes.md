@@ -423,3 +423,13 @@ The model fit ran on a Levenberg-Marquardt solver written in the project, and th
 | fit_residual_pct | 0.331435 | 0.331434 |
 
 Both columns are `signoff sim signoff/kaza_quad.toml model --corner tt` on the extracted core, the first from the sign-off run of the commit before the change and the second from a copy with only the fit changed. The fits of the three corners' block simulations at 27 C and 1.2 V (from that sign-off run's trim bench) were also fitted again offline by both solvers. The rms residual agreed to seven digits at tt, ss and ff, no parameter moved by more than 4e-5 of its value, and each fit took about two thirds of the CPU time.
+
+## 33 One code search
+
+The bisection of the code on the broken loop's zero-phase frequency and of vctl for unity loop gain was written four times in ngspice control language, in section_ac, core_ac, section_hd and model_ac. It now lives in benches/loop_search.ctl, which each deck sources after every analysis. Each deck keeps what it measures and the sweep it reads it from.
+
+Two ways were timed on core_ac at tt, each pair started together on the same load. The control file took 56 and 63 s of wall and CPU time. A Python driver over single-point decks, one ngspice run for each step, took 111 and 101 s, because each of its 30 runs loads the netlist and the kit's models again (1.5 to 2 s each). The control file was kept.
+
+At tt every figure of the four benches came out as before to its printed precision: code, vctl, f0, loop gain, I-to-Q angle, amplitude match, pulls and FVF input impedance of section_ac (two mismatch samples and the nominal deck), every harmonic of section_hd, and core_ac's angle. model_ac's fit, its 32 sweep files and model_params.json were byte-identical. Only its printed f_zero_hz and loop_gain, which no row or fit reads, are now taken at the vctl that the sweeps use (1.00366 MHz and 1.0007, against 1.00374 MHz and 1.00159 read one step earlier).
+
+Two changes then cut the analyses without changing a figure. Each analysis solves the operating point again, which takes about 1.7 s of a 2 s analysis with the default solver, and KLU (`.option klu`) solved it in about 1.05 s with the same figures on section_ac, core_ac and section_hd at tt (the model fit's parameters moved in their sixth digit, its residual not at all). KLU brought nothing to the whole-macro transients (80 s against 84 s for a trim transient), so the transient benches keep the default. The second pass of section_ac and core_ac now starts its code search at the first pass's code and steps to the crossing before it bisects what is left, and it skips the second vctl search when the code has not moved, because that search would repeat the first. The analyses per run fell from 49 to 26 in core_ac at ss and ff and from 36 to 32 or 23 in section_ac, with values.csv byte-identical at tt, ss and ff (section_ac with four samples at tt and two at ss and ff). A solver that skips gmin stepping and goes straight to source stepping took a further quarter off each operating point, but moved the zero-phase frequency by 3 ppm and the gain by 7 ppm, so it was not taken.
