@@ -10,7 +10,7 @@ import numpy as np
 from kaza_quad.constants import ROOT
 from kaza_quad.decks import bench_main
 from kaza_quad.measure import (STARTUP_FRACTION, MeasurementError, WaveformError, amp_ua, check_sustained,
-                               envelope, frequency_hz, load_columns)
+                               envelope, frequency_hz, iq_phase_deg, load_columns)
 from kaza_quad.model import run_at_code
 
 POWERUP_DECK = ROOT / "benches" / "powerup.sp"
@@ -46,7 +46,8 @@ def ramp_end_s(t, vdd):
 
 
 def measure_powerup(columns):
-    """Ramp end, settled amplitude and the time from the ramp end to 90 % of it."""
+    """Ramp end, settled amplitude, the time from the ramp end to 90 % of it,
+    and the angle by which I leads Q once settled."""
     t, iout, qout = columns["t"], columns["iout"], columns["qout"]
     check_sustained(t, iout, qout)
 
@@ -60,7 +61,8 @@ def measure_powerup(columns):
 
     # An envelope already above 90 % at the end of the ramp counts as zero.
     startup = max(0.0, float(centres[reached[0]]) - ramp_end)
-    return {"powerup_ramp_us": ramp_end * 1e6, "powerup_amp_ua": settled * 1e6, "powerup_startup_us": startup * 1e6}
+    return {"powerup_ramp_us": ramp_end * 1e6, "powerup_amp_ua": settled * 1e6, "powerup_startup_us": startup * 1e6,
+            "powerup_iq_phase_deg": iq_phase_deg(t, iout, qout, f_hz=f_hz)}
 
 
 # ------------------------------------------------------------------------------

@@ -31,6 +31,7 @@ ROWS = (
     ("startup_overshoot",  "overshoot after enable, worse enable", "osc",       "max"),
     ("startup_settling",   "settling to 1 %, worse enable",       "osc",        "max"),
     ("powerup_startup",    "start-up after a supply ramp, en high", "powerup",  "max"),
+    ("powerup_function",   "I-to-Q angle after a supply ramp",   "powerup",    "dev90"),
     ("agc_stability",      "envelope ripple over 60 us",          "osc",        "max"),
     ("idd",                "supply current",                      "osc",        "max"),
     ("loop_stability",     "FVF and vref buffer phase margin",    "loops",      "min"),

@@ -37,6 +37,9 @@ def test_known_startup(tmp_path):
     for name, value in case["expect"].items():
         assert figures[name] == pytest.approx(value, abs=case["tolerance"][name])
 
+    # the made-up record has qout a quarter period ahead of iout
+    assert figures["powerup_iq_phase_deg"] == pytest.approx(-90.0, abs=0.5)
+
 
 def test_known_startup_through_main(tmp_path, capsys):
     case = read_case("powerup_known.toml")

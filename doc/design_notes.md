@@ -433,3 +433,24 @@ Two ways were timed on core_ac at tt, each pair started together on the same loa
 At tt every figure of the four benches came out as before to its printed precision: code, vctl, f0, loop gain, I-to-Q angle, amplitude match, pulls and FVF input impedance of section_ac (two mismatch samples and the nominal deck), every harmonic of section_hd, and core_ac's angle. model_ac's fit, its 32 sweep files and model_params.json were byte-identical. Only its printed f_zero_hz and loop_gain, which no row or fit reads, are now taken at the vctl that the sweeps use (1.00366 MHz and 1.0007, against 1.00374 MHz and 1.00159 read one step earlier).
 
 Two changes then cut the analyses without changing a figure. Each analysis solves the operating point again, which takes about 1.7 s of a 2 s analysis with the default solver, and KLU (`.option klu`) solved it in about 1.05 s with the same figures on section_ac, core_ac and section_hd at tt (the model fit's parameters moved in their sixth digit, its residual not at all). KLU brought nothing to the whole-macro transients (80 s against 84 s for a trim transient), so the transient benches keep the default. The second pass of section_ac and core_ac now starts its code search at the first pass's code and steps to the crossing before it bisects what is left, and it skips the second vctl search when the code has not moved, because that search would repeat the first. The analyses per run fell from 49 to 26 in core_ac at ss and ff and from 36 to 32 or 23 in section_ac, with values.csv byte-identical at tt, ss and ff (section_ac with four samples at tt and two at ss and ff). A solver that skips gmin stepping and goes straight to source stepping took a further quarter off each operating point, but moved the zero-phase frequency by 3 ppm and the gain by 7 ppm, so it was not taken.
+
+## 34 Fewer transient points where the figures allow
+
+The osc, agc and powerup transients ran with a 10 ns largest step. Each was run again at tt, and at ss or ff, with larger steps and other step control, and every printed figure was read again with the project's own measurement code (`signoff sim` of each bench on the extracted core, from a copy of the project, beside direct ngspice runs of the assembled decks with one line changed).
+
+ngspice cuts the truncation-error tolerance trtol to 1 in any deck with XSPICE devices, so osc alone ran at 1 while the trim transient ran at the default of 7. With `set xtrtol=7` osc counts the same frequency as the trim transient at the same code (1.000959 against 1.000958 MHz at tt, code 25), and its transient took 4.0 instead of 5.6 minutes at tt and 4.6 instead of 7.0 at ss. `.option noopalter` stops the operating point from being solved a second time for the event solution, which saved about 18 s at ss. A 20 ns step in osc moved the frequency by 0.12 to 0.31 % and the overshoot from 0.003 to 8.7 %, so osc keeps 10 ns. The figures before and after are listed below.
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| freq_mhz | 1.001194 | 1.000959 | 1.023781 | 1.023464 |
+| amp_i_ua | 50.699 | 50.684 | 51.502 | 51.478 |
+| thd_dbc | -45.535 | -45.550 | -39.285 | -39.308 |
+| iq_phase_deg | 90.4813 | 90.4814 | 90.4813 | 90.4821 |
+| startup_us | 5.248 | 5.639 | 13.908 | 15.355 |
+| settle_us | 22.407 | 22.287 | 34.519 | 34.629 |
+| idd_ma | 0.73549 | 0.73551 | 0.66864 | 0.66848 |
+| ready_margin_us | 65.056 | 65.481 | 52.431 | 52.093 |
+
+The first enable's start-up grows from a balanced operating point, so it depends on how that point is solved (at ss it read 2.77 us at trtol 1 and 15.33 us at trtol 7 while the second enable read 13.9 to 14.0 us either way). The row takes the worse enable, so it moved from 13.9 to 15.4 us against 40 us.
+
+agc and powerup read envelopes, not harmonics, and now take a 20 ns step. The amplitude-loop margin moved from 64.15 to 64.12 deg at tt, 66.72 to 66.81 deg at ss and 83.11 to 82.23 deg at ff, and the start-up after the supply ramp by less than 0.5 us at every corner (25.39 to 25.83 us at tt). Their transients took about a third less. A 40 ns step stopped powerup at iref_s with 'timestep too small'. The trim transient keeps 10 ns, because at 20 ns its counted frequency fell by one count (0.21 %).
