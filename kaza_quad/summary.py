@@ -16,15 +16,15 @@ LIMITS = ROOT / "signoff" / "kaza_quad.limits.toml"
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-# Wall minutes at tt on 8 cores, from the sign-off run of the design notes'
-# CPU table. A bench runs each corner alone, so the other corners take about
-# as long.
+# Minutes of one run at tt on an idle machine (design notes, entries 33 and
+# 34). Each bench runs one process at a time, and the other corners take
+# about as long.
 
 BENCHES = {
     "osc": ("the model search for the trim code, then one 181 us transient of the whole macro "
-            "(extracted core, kq_ctrl with its clock, both enables)", 7),
+            "(extracted core, kq_ctrl with its clock, both enables)", 6),
     "model_fit": ("block simulations of the extracted core at 27 C and 1.2 V over 32 codes, "
-                  "the fit of both sections and the OpenVAF compile", 2),
+                  "the fit of both sections and the OpenVAF compile", 1.5),
 }
 
 # Main figures of each bench: figure, label
@@ -124,7 +124,7 @@ def aligned(header, rows):
 
 def plan(bench, corner):
     what, minutes = BENCHES[bench]
-    return (f"{bench} at {corner}: {what}. At tt this takes about {minutes} minutes on 8 cores. "
+    return (f"{bench} at {corner}: {what}. At tt this takes about {minutes:g} minutes. "
             f"The figures follow when it ends.")
 
 
