@@ -63,9 +63,11 @@ Vlai    lai   half  0
 Rlbq    b_xo  lbq   1k
 Vlbq    lbq   half  0
 
-* Every analysis of the search solves the operating point again, and KLU
-* solves it in about two thirds of the time with the same figures.
-.option klu
+* Every analysis of the search solves the operating point again. The plain
+* Newton start never converges on this netlist before gmin stepping takes
+* over, so it is skipped, and KLU solves each step. Both leave every figure
+* as it was and take about a third off the run.
+.option klu noopiter
 
 .control
 set num_threads=1

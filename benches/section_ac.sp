@@ -90,9 +90,11 @@ XRp4    rp3  0    0  rppd w=1u l=15.2u
 Vpu     pu   0  dc 0 ac 1
 XCu     pu   0     cap_cmim w=7.3u l=7.3u
 
-* Every analysis of the search solves the operating point again, and KLU
-* solves it in about two thirds of the time with the same figures.
-.option klu
+* Every analysis of the search solves the operating point again. The plain
+* Newton start never converges on this netlist before gmin stepping takes
+* over, so it is skipped, and KLU solves each step. Both leave every figure
+* as it was and take about a third off the run.
+.option klu noopiter
 
 .control
 set num_threads=1

@@ -90,9 +90,11 @@ XRpt    pt   0  0  rppd w=1u l=30u
 Vpd     pd   0  dc 0.1
 XRpd    pd   0  0  rppd w=1u l=36u
 
-* Every analysis of the search solves the operating point again, and KLU
-* solves it in about two thirds of the time with the same figures.
-.option klu
+* Every analysis of the search solves the operating point again. The plain
+* Newton start never converges on this netlist before gmin stepping takes
+* over, so it is skipped, and KLU solves each step. Both leave every figure
+* as it was and take about a third off the run.
+.option klu noopiter
 
 .control
 set num_threads=1
