@@ -432,7 +432,7 @@ Two ways were timed on core_ac at tt, each pair started together on the same loa
 
 At tt every figure of the four benches came out as before to its printed precision: code, vctl, f0, loop gain, I-to-Q angle, amplitude match, pulls and FVF input impedance of section_ac (two mismatch samples and the nominal deck), every harmonic of section_hd, and core_ac's angle. model_ac's fit, its 32 sweep files and model_params.json were byte-identical. Only its printed f_zero_hz and loop_gain, which no row or fit reads, are now taken at the vctl that the sweeps use (1.00366 MHz and 1.0007, against 1.00374 MHz and 1.00159 read one step earlier).
 
-Two changes then cut the analyses without changing a figure. Each analysis solves the operating point again, which takes about 1.7 s of a 2 s analysis with the default solver, and KLU (`.option klu`) solved it in about 1.05 s with the same figures on section_ac, core_ac and section_hd at tt (the model fit's parameters moved in their sixth digit, its residual not at all). KLU brought nothing to the whole-macro transients (80 s against 84 s for a trim transient), so the transient benches keep the default. The second pass of section_ac and core_ac now starts its code search at the first pass's code and steps to the crossing before it bisects what is left, and it skips the second vctl search when the code has not moved, because that search would repeat the first. The analyses per run fell from 49 to 26 in core_ac at ss and ff and from 36 to 32 or 23 in section_ac, with values.csv byte-identical at tt, ss and ff (section_ac with four samples at tt and two at ss and ff). A solver that skips gmin stepping and goes straight to source stepping took a further quarter off each operating point, but moved the zero-phase frequency by 3 ppm and the gain by 7 ppm, so it was not taken.
+Two changes then cut the analyses without changing a figure. Each analysis solves the operating point again, which takes about 1.7 s of a 2 s analysis with the default solver, and KLU (`.option klu`) solved it in about 1.05 s with the same figures on section_ac, core_ac and section_hd at tt (the model fit's parameters moved in their sixth digit, its residual not at all). KLU brought nothing to the whole-macro transients (80 s against 84 s for a trim transient), so the transient benches keep the default. The second pass of section_ac and core_ac now starts its code search at the first pass's code and steps to the crossing before it bisects what is left, and it skips the second vctl search when the code has not moved, because that search would repeat the first. The analyses per run fell from 49 to 26 in core_ac at ss and ff and from 36 to 32 or 23 in section_ac, with values.csv byte-identical at tt, ss and ff (section_ac with four samples at tt and two at ss and ff). The plain Newton start of each operating point never converged on this netlist before gmin stepping took over, so it is skipped (`.option noopiter`). That took a further quarter off each analysis, and every figure of section_ac (two samples at tt and ss), core_ac (tt and ss), section_hd and the model fit (tt) stayed as it was. Skipping gmin stepping as well and going straight to source stepping was twice as fast at tt and ff, but source stepping failed on every analysis at ss, where the run took twice as long, and it moved the zero-phase frequency by 3 ppm and the amplitude match of one ss sample from 0.222 to 0.219 %, so it was not taken.
 
 ## 34 Fewer transient points where the figures allow
 
