@@ -79,21 +79,22 @@ The table below gives the worst figure of each row at each corner, from the run 
 | iq_phase | I-to-Q angle, 20 mismatch samples | 90.79 (extracted core, other blocks schematic) | 90.86 (extracted core, other blocks schematic) | 91.11 (extracted core, other blocks schematic) | deg | section_ac |
 | amp_match_mismatch | amplitude match, 20 mismatch samples | 1.534 (extracted core, other blocks schematic) | 2.313 (extracted core, other blocks schematic) | 1.847 (extracted core, other blocks schematic) | % | section_ac |
 | function | I-to-Q angle, whole macro | 90.48 (extracted core, other blocks schematic) | 90.48 (extracted core, other blocks schematic) | 90.76 (extracted core, other blocks schematic) | deg | osc |
-| amp_i | I amplitude | 50.7 (extracted core, other blocks schematic) | 51.5 (extracted core, other blocks schematic) | 47.51 (extracted core, other blocks schematic) | uA | osc |
-| amp_q | Q amplitude | 50.65 (extracted core, other blocks schematic) | 51.45 (extracted core, other blocks schematic) | 46.96 (extracted core, other blocks schematic) | uA | osc |
-| amp_match | I-to-Q amplitude match | 0.0917 (extracted core, other blocks schematic) | 0.101 (extracted core, other blocks schematic) | 1.17 (extracted core, other blocks schematic) | % | osc |
-| thd | THD, worse of I and Q | -45.53 (extracted core, other blocks schematic) | -39.29 (extracted core, other blocks schematic) | -34.36 (extracted core, other blocks schematic) | dBc | osc |
-| startup | start-up to 90 %, worse enable | 5.248 (extracted core, other blocks schematic) | 13.91 (extracted core, other blocks schematic) | 15.96 (extracted core, other blocks schematic) | us | osc |
-| startup_overshoot | overshoot after enable, worse enable | 0.003052 (extracted core, other blocks schematic) | 0.02933 (extracted core, other blocks schematic) | 1.361 (extracted core, other blocks schematic) | % | osc |
-| startup_settling | settling to 1 %, worse enable | 22.41 (extracted core, other blocks schematic) | 34.52 (extracted core, other blocks schematic) | 32.88 (extracted core, other blocks schematic) | us | osc |
-| powerup_startup | start-up after a supply ramp, en high | 25.39 (extracted core, other blocks schematic) | 18.11 (extracted core, other blocks schematic) | 14.01 (extracted core, other blocks schematic) | us | powerup |
-| agc_stability | envelope ripple over 60 us | 0.01054 (extracted core, other blocks schematic) | 0.1502 (extracted core, other blocks schematic) | 0.06591 (extracted core, other blocks schematic) | % | osc |
+| amp_i | I amplitude | 50.68 (extracted core, other blocks schematic) | 51.48 (extracted core, other blocks schematic) | 47.51 (extracted core, other blocks schematic) | uA | osc |
+| amp_q | Q amplitude | 50.64 (extracted core, other blocks schematic) | 51.43 (extracted core, other blocks schematic) | 46.96 (extracted core, other blocks schematic) | uA | osc |
+| amp_match | I-to-Q amplitude match | 0.09171 (extracted core, other blocks schematic) | 0.09955 (extracted core, other blocks schematic) | 1.169 (extracted core, other blocks schematic) | % | osc |
+| thd | THD, worse of I and Q | -45.55 (extracted core, other blocks schematic) | -39.31 (extracted core, other blocks schematic) | -34.35 (extracted core, other blocks schematic) | dBc | osc |
+| startup | start-up to 90 %, worse enable | 5.639 (extracted core, other blocks schematic) | 15.35 (extracted core, other blocks schematic) | 16.23 (extracted core, other blocks schematic) | us | osc |
+| startup_overshoot | overshoot after enable, worse enable | 0.003578 (extracted core, other blocks schematic) | 0.02949 (extracted core, other blocks schematic) | 1.393 (extracted core, other blocks schematic) | % | osc |
+| startup_settling | settling to 1 %, worse enable | 22.29 (extracted core, other blocks schematic) | 34.63 (extracted core, other blocks schematic) | 33.01 (extracted core, other blocks schematic) | us | osc |
+| powerup_startup | start-up after a supply ramp, en high | 25.83 (extracted core, other blocks schematic) | 18.59 (extracted core, other blocks schematic) | 14.43 (extracted core, other blocks schematic) | us | powerup |
+| powerup_function | I-to-Q angle after a supply ramp | 90.48 (extracted core, other blocks schematic) | 90.48 (extracted core, other blocks schematic) | 90.76 (extracted core, other blocks schematic) | deg | powerup |
+| agc_stability | envelope ripple over 60 us | 0.009743 (extracted core, other blocks schematic) | 0.1538 (extracted core, other blocks schematic) | 0.06666 (extracted core, other blocks schematic) | % | osc |
 | idd | supply current | 0.7355 (extracted core, other blocks schematic) | not run | not run | mA | osc |
 | loop_stability | FVF and vref buffer phase margin | 62.95 (schematic) | 59.55 (schematic) | 68.24 (schematic) | deg | loops |
 | fvf_input_resistance | FVF input impedance at 1 MHz, 20 mismatch samples | 240.7 (extracted core, other blocks schematic) | 173.6 (extracted core, other blocks schematic) | 332.2 (extracted core, other blocks schematic) | Ohm | section_ac |
 | core_iq_phase | I-to-Q angle, core alone | 90.59 (extracted) | 90.62 (extracted) | 90.73 (extracted) | deg | core_ac |
-| agc_margin | amplitude-loop phase margin | 64.15 (extracted core, other blocks schematic) | 66.72 (extracted core, other blocks schematic) | 83.11 (extracted core, other blocks schematic) | deg | agc |
-| ready_margin | ready after settling to 1 % | 65.06 (extracted core, other blocks schematic) | 52.43 (extracted core, other blocks schematic) | 63.34 (extracted core, other blocks schematic) | us | osc |
+| agc_margin | amplitude-loop phase margin | 64.12 (extracted core, other blocks schematic) | 66.81 (extracted core, other blocks schematic) | 82.23 (extracted core, other blocks schematic) | deg | agc |
+| ready_margin | ready after settling to 1 % | 65.48 (extracted core, other blocks schematic) | 52.09 (extracted core, other blocks schematic) | 63.31 (extracted core, other blocks schematic) | us | osc |
 | model_agreement | model against transistors, trimmed code | 0.2439 (model against extracted core, other blocks schematic) | 0.1423 (model against extracted core, other blocks schematic) | 0.4419 (model against extracted core, other blocks schematic) | % | model |
 | temp_drift | drift over -40 to 85 C, code fixed | 1.701 (model) | 1.841 (model) | 1.554 (model) | % | model |
 | logic_bench | kq_ctrl testbench, failed checks | 0 (RTL in Icarus) | not run | not run |  | logic |
@@ -131,7 +132,7 @@ Other targets are listed below.
 | `make readme` | README sections 1 and 2 from doc/macro.md, the text that the datasheet shares |
 | `make cells/kq_trim_bank.spice` | the trim bank's netlist from cells/kq_trim_bank.py (every bench target makes it first) |
 
-.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. On a clean clone with 8 cores the whole of it took 27 minutes (1639 s of wall time, 177 minutes of CPU time), of which the sign-off of signoff/kaza_quad.toml took 20 minutes for its rows and 7 minutes for its four planted faults. A machine with 2 cores therefore needs about 90 minutes of CI's 120. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
+.ci/run installs what CI needs and calls `make check`, which makes the layout before it signs off. On a clean clone with 8 cores and an empty HOME the whole of it took 21.5 minutes (1289 s of wall time, 131.5 minutes of CPU time), of which the sign-off of signoff/kaza_quad.toml took 12.9 minutes for its rows and 8.1 minutes for its four planted faults. A machine with 2 cores therefore needs about 70 minutes of CI's 120. The minutes of every bench, sample and fault of that run are tabled in doc/design_notes.md (entry 35), written by `python3 -m kaza_quad.runtimes`. It needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout and the signoff command, which judges every configuration; only its last line SIGNOFF PASS means signed off.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own as well: every N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Both are rules of the kit's KLayout decks that signoff's drc check runs on every drawn layout, the main deck for the wide-line spacing and the maximal deck for LU.a to LU.c. The project writes no check that signoff makes, so no such script exists, and the drc check of signoff/kq_core.toml is what covers both rules on the core.
 
@@ -163,7 +164,7 @@ The Python package kaza_quad/ holds the measurements, the trim and model searche
 | 3 | decks | deck assembly from a bench and the corner's header, ngspice runs, the command benches' entry points |
 | 4 | search | bisection and step search on the trim code, with no file or simulator access |
 | 5 | transient | the trim transient of the whole macro and its counted frequency |
-| 6 | model | block simulations, the fit (scipy's least_squares), the OpenVAF compile, model runs and the model bench |
+| 6 | model | block simulations, the fit (scipy's least_squares), the OpenVAF compile, model runs, the model search that the benches of one corner share, and the model bench |
 | 7 | trim, osc, agc, powerup, gmid, logic, flow | the command benches and the gm/ID sweep |
 | 8 | results, summary, runtimes, datasheet | the README results table, the summaries of `make sim` and `make model`, the minutes of every run of a sign-off folder, and the datasheet package (readers of a run, the judging of a row, the plots, one function per section, and the README's shared text) |
 

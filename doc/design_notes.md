@@ -454,3 +454,56 @@ ngspice cuts the truncation-error tolerance trtol to 1 in any deck with XSPICE d
 The first enable's start-up grows from a balanced operating point, so it depends on how that point is solved (at ss it read 2.77 us at trtol 1 and 15.33 us at trtol 7 while the second enable read 13.9 to 14.0 us either way). The row takes the worse enable, so it moved from 13.9 to 15.4 us against 40 us.
 
 agc and powerup read envelopes, not harmonics, and now take a 20 ns step. The amplitude-loop margin moved from 64.15 to 64.12 deg at tt, 66.72 to 66.81 deg at ss and 83.11 to 82.23 deg at ff, and the start-up after the supply ramp by less than 0.5 us at every corner (25.39 to 25.83 us at tt). Their transients took about a third less. A 40 ns step stopped powerup at iref_s with 'timestep too small'. The trim transient keeps 10 ns, because at 20 ns its counted frequency fell by one count (0.21 %).
+
+
+## 35 Sign-off time
+
+The whole .ci/run on a clean clone took 27 minutes (177 CPU minutes) before the changes of entries 32 to 34, with the sign-off of signoff/kaza_quad.toml at 20 minutes for its rows and 7 for its faults. Most of it went to the 60 section_ac runs, to five model searches at each corner (trim, osc, agc, powerup and model each fitted the same block simulations) and to the whole-macro transients. The table below gives the minutes of every bench, sample and fault of a `make signoff` on the last commit before the changes, read from the run's own log times by `python3 -m kaza_quad.runtimes`. That run shared the machine with two other simulation jobs and took 38 minutes (219 CPU minutes), so its minutes are about a third high. A fault's longest figure is its whole run, which holds its own extraction and its bench runs.
+
+| Configuration | Part | Bench, cell or fault | Runs | Minutes, sum | Minutes, longest |
+|---|---|---|---|---|---|
+| kaza_quad | spec | section_ac | 60 | 101.2 | 2.5 |
+| kaza_quad | spec | osc | 3 | 27.5 | 10.9 |
+| kaza_quad | spec | trim | 3 | 21.1 | 7.8 |
+| kaza_quad | spec | model | 3 | 19.0 | 6.9 |
+| kaza_quad | spec | agc | 3 | 17.6 | 6.5 |
+| kaza_quad | faults | code_bits_crossed | 3 | 16.9 | 10.7 |
+| kaza_quad | faults | code_bus_reversed | 3 | 16.1 | 10.1 |
+| kaza_quad | spec | powerup | 3 | 14.4 | 5.0 |
+| kaza_quad | faults | iout_from_section_b | 1 | 8.6 | 8.6 |
+| kq_core | spec | core_ac | 3 | 5.5 | 1.9 |
+| kaza_quad | spec | flow | 1 | 1.7 | 1.7 |
+| kaza_quad | spec | loops | 3 | 0.1 | 0.0 |
+| kaza_quad | spec | logic | 1 | 0.0 | 0.0 |
+| kaza_quad | faults | ready_count_short | 1 | 0.0 | 0.0 |
+| kq_core | faults | bank_b_weights_swapped | 0 | 0.0 | 0.1 |
+| all | | | 91 | 249.6 | |
+
+The cuts were these, and none of them changed a row, a sample count or a fault's row other than the one named:
+- The model search runs once for each corner and sign-off run in a shared folder (CONFIG/model_search/KEY, keyed on a hash of the header without its temperature and supply, the cells, the fit deck and the model), and the other benches of that corner wait on its lock and read its result. trim, osc, agc, powerup and model gave the same codes.
+- The one code search of entry 33 with KLU, no plain Newton start, and a second pass that starts at the first pass's code, which roughly halved the section_ac and core_ac runs with every figure as before.
+- osc at trtol 7 with one operating point, agc and powerup at a 20 ns step (entry 34).
+- The swapped-output fault is aimed at the new project row powerup_function (the I-to-Q angle after the supply ramp, 80 to 100 deg at every corner), whose bench runs in about half the time of osc. It read 90.48 deg at tt without the fault and -90.48 deg with it (`signoff sim signoff/kaza_quad.toml powerup --corner tt` on a patched copy).
+
+The .ci/run of commit d276569, on a clean clone with an empty HOME, took 21.5 minutes (1289 s of wall time, 131.5 CPU minutes from `time`), with the sign-off of signoff/kaza_quad.toml at 12.9 minutes for its rows and 8.1 for its faults, and SIGNOFF OPEN for kaza_quad (the rows and the fault listed in signoff/pending) and SIGNOFF PASS for kq_core. Its table is below.
+
+| Configuration | Part | Bench, cell or fault | Runs | Minutes, sum | Minutes, longest |
+|---|---|---|---|---|---|
+| kaza_quad | spec | section_ac | 60 | 44.8 | 1.2 |
+| kaza_quad | spec | trim | 3 | 18.9 | 6.8 |
+| kaza_quad | faults | code_bits_crossed | 3 | 12.4 | 8.1 |
+| kaza_quad | faults | code_bus_reversed | 3 | 11.6 | 7.2 |
+| kaza_quad | spec | osc | 3 | 11.1 | 3.9 |
+| kaza_quad | faults | iout_from_section_b | 3 | 10.2 | 6.9 |
+| kaza_quad | spec | model | 3 | 7.7 | 3.0 |
+| kaza_quad | spec | agc | 3 | 6.5 | 2.4 |
+| kaza_quad | spec | powerup | 3 | 6.0 | 2.2 |
+| kq_core | spec | core_ac | 3 | 2.1 | 0.9 |
+| kaza_quad | spec | flow | 1 | 1.1 | 1.1 |
+| kaza_quad | spec | loops | 3 | 0.1 | 0.0 |
+| kaza_quad | faults | ready_count_short | 1 | 0.0 | 0.0 |
+| kaza_quad | spec | logic | 1 | 0.0 | 0.0 |
+| kq_core | faults | bank_b_weights_swapped | 0 | 0.0 | 0.1 |
+| all | | | 93 | 132.5 | |
+
+The run stays 1.5 minutes over the 20 minutes aimed at and about 30 CPU minutes over 100. What remains is named here. The faults take 8.1 minutes because signoff runs each fault's benches two at a time, so the two code-bus faults run the model bench at tt and ss and then at ff, about 4 minutes each (model search, fits near the code at three conditions and one transistor transient). section_ac is the largest sum at 45 CPU minutes for its 60 mismatch runs, about 45 s each. trim holds 19 CPU minutes, of which the model search of each corner is about 2 and its eleven 60 us transients at 10 ns the rest. On a machine with 2 cores the run needs about 70 minutes of CI's 120.
