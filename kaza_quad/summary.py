@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from kaza_quad.constants import ROOT
+from kaza_quad.datasheet.rows import limit_text, unit_of
 from kaza_quad.decks import FIGURE
 
 LIMITS = ROOT / "signoff" / "kaza_quad.limits.toml"
@@ -41,8 +42,6 @@ MAIN_FIGURES = {
         ("env_ripple_pct", "envelope ripple"),
     ),
 }
-
-UNITS = {"mhz": "MHz", "ua": "uA", "pct": "%", "dbc": "dBc", "deg": "deg", "ma": "mA", "us": "us"}
 
 # Fitted parameters of one section: unit and meaning
 SECTION_PARAMETERS = {
@@ -95,21 +94,6 @@ def rows_of(bench, corner, limits=LIMITS):
         if name == bench and corner in row.get("corners", [corner]):
             found.setdefault(figure, []).append(row)
     return found
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if high is not None:
-        return f"at most {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    return "reported"
-
-
-def unit_of(figure):
-    return UNITS.get(figure.rsplit("_", 1)[-1], "")
 
 
 def aligned(header, rows):

@@ -19,7 +19,8 @@ LAYERS = (
     ("transient",),
     ("model",),
     ("trim", "osc", "agc", "powerup", "gmid", "logic", "flow"),
-    ("results", "summary", "runtimes", "datasheet"),
+    ("results", "runtimes", "datasheet"),
+    ("summary",),
 )
 
 # third-party imports that may wait until a function needs them

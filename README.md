@@ -166,7 +166,8 @@ The Python package kaza_quad/ holds the measurements, the trim and model searche
 | 5 | transient | the trim transient of the whole macro and its counted frequency |
 | 6 | model | block simulations, the fit (scipy's least_squares), the OpenVAF compile, model runs, the model search that the benches of one corner share, and the model bench |
 | 7 | trim, osc, agc, powerup, gmid, logic, flow | the command benches and the gm/ID sweep |
-| 8 | results, summary, runtimes, datasheet | the README results table, the summaries of `make sim` and `make model`, the minutes of every run of a sign-off folder, and the datasheet package (readers of a run, the judging of a row, the plots, one function per section, and the README's shared text) |
+| 8 | results, runtimes, datasheet | the README results table, the minutes of every run of a sign-off folder, and the datasheet package (readers of a run, the judging of a row, the plots, one function per section, and the README's shared text) |
+| 9 | summary | what `make sim` and `make model` run, and their main figures with units and limits, judged as in the datasheet |
 
 ## 6 Layout
 
