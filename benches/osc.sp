@@ -133,7 +133,7 @@ Vlq     lq    half  0
 
 .control
 set num_threads=1
-save i(Vli) i(Vlq) i(Vdd) v(en) v(ready)
+save i(Vli) i(Vlq) i(Vdd) v(en) v(ready) v(xdut.vctl)
 * ngspice cuts trtol to 1 in a deck with A devices. xtrtol keeps the default
 * of 7 that the trim transient runs with, so both count the same frequency.
 set xtrtol=7
@@ -143,11 +143,12 @@ let qout = i(Vlq)
 let idd = -i(Vdd)
 let ven = v(en)
 let vready = v(ready)
+let vvctl = v(xdut.vctl)
 meas tran idd_off_a avg idd from=0.5u to=0.95u
 let idd_off_ua = idd_off_a*1e6
 echo "idd_off_ua = $&idd_off_ua"
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat iout qout idd ven vready
+wrdata osc.dat iout qout idd ven vready vvctl
 .endc
 .end

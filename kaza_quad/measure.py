@@ -24,7 +24,7 @@ SETTLE_BAND        = 0.01
 HARMONIC_COUNT     = 9
 POINTS_PER_CYCLE   = 128
 OSC_VECTORS        = {"time": "t", "iout": "iout", "qout": "qout", "idd": "idd", "en": "en", "ven": "en",
-                      "ready": "ready", "vready": "ready"}
+                      "ready": "ready", "vready": "ready", "vctl": "vctl", "vvctl": "vctl"}
 MIN_ROWS           = 300
 HYSTERESIS_RATIO   = 0.25
 GATE_HYSTERESIS_A  = 0.05 * AMP_TARGET_A
@@ -70,6 +70,7 @@ class Waveforms:
     idd: np.ndarray
     en: np.ndarray
     ready: np.ndarray = None
+    vctl: np.ndarray = None
 
 
 # ------------------------------------------------------------------------------
@@ -133,9 +134,9 @@ def load_osc(path):
     path = Path(path)
     if path.is_dir():
         path = path / "osc.dat"
-    columns = load_columns(path, OSC_VECTORS, optional=("ready",))
+    columns = load_columns(path, OSC_VECTORS, optional=("ready", "vctl"))
     return Waveforms(path, columns["names"], columns["t"], columns["iout"], columns["qout"], columns["idd"], columns["en"],
-                     columns.get("ready"))
+                     columns.get("ready"), columns.get("vctl"))
 
 
 # ------------------------------------------------------------------------------
@@ -550,6 +551,18 @@ def measure_osc(waves):
     figures["env_ripple_pct"] = env_ripple_pct(t, iout, qout, f_hz=f_hz)
     figures["idd_ma"] = idd_ma(t, waves.idd)
     return {name: figures[name] for name in FIGURES}
+
+
+# Budgets of vctl's ripple in mV, peak, at f0, 2 f0 and 4 f0 (plan,
+# section 7): at f0 it modulates the pair into HD2, at 2 f0 and 4 f0 into the
+# odd harmonics.
+VCTL_BUDGETS_MV = {1: 1.0, 2: 0.25, 4: 0.25}
+
+
+def vctl_ripple_mv(t, vctl, f_hz, t_stop=None, span=SETTLED_SPAN_S):
+    """Peak components of vctl at f0, 2 f0 and 4 f0 over the settled window, in mV."""
+    phasors = harmonics(t, vctl, f_hz, t_stop, span, count=max(VCTL_BUDGETS_MV))
+    return {k: 1e3 * abs(phasors[k]) for k in VCTL_BUDGETS_MV}
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from kaza_quad.constants import ROOT
 from kaza_quad.decks import DeckError, bench_main, plain
-from kaza_quad.measure import MeasurementError, load_osc, measure_osc, measure_ready
+from kaza_quad.measure import (VCTL_BUDGETS_MV, MeasurementError, frequency_hz, load_osc, measure_osc,
+                               measure_ready, vctl_ripple_mv)
 from kaza_quad.model import run_at_code
 
 OSC_DECK      = ROOT / "benches" / "osc.sp"
@@ -28,6 +29,12 @@ def osc_figures(waves, need_ready):
     """measure_osc, then the ready figures. When ready never rises, or rises
     while disabled, its figures are left out and the others still stand."""
     figures = measure_osc(waves)
+    if waves.vctl is not None:
+        ripple = vctl_ripple_mv(waves.t, waves.vctl, frequency_hz(waves.t, waves.iout))
+        for k, value in ripple.items():
+            figures[f"vctl_{k}f0_mv"] = value
+        print(plain("osc: vctl ripple " + ", ".join(f"{ripple[k]:.3g} mV at {k} f0 (budget {VCTL_BUDGETS_MV[k]:g} mV)"
+                                                     for k in ripple)), file=sys.stderr)
     if waves.ready is None and not need_ready:
         return figures
     try:

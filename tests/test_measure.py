@@ -285,3 +285,28 @@ def test_bad_ready_has_no_figure(capsys, name, says):
     assert list(figures) == list(measure.FIGURES)
     assert says in capsys.readouterr().err
 
+
+
+# ------------------------------------------------------------------------------
+# vctl ripple
+# ------------------------------------------------------------------------------
+
+def test_vctl_ripple_components():
+    f_hz = 1.0e6
+    t = np.arange(0.0, 40e-6, 5e-9)
+    vctl = (0.55 + 0.8e-3 * np.sin(2 * np.pi * f_hz * t) + 0.1e-3 * np.cos(4 * np.pi * f_hz * t + 0.3)
+            + 0.3e-3 * np.sin(8 * np.pi * f_hz * t) + 0.5e-3 * np.sin(6 * np.pi * f_hz * t))
+    ripple = measure.vctl_ripple_mv(t, vctl, f_hz)
+    assert ripple == pytest.approx({1: 0.8, 2: 0.1, 4: 0.3}, abs=2e-3)
+    assert set(ripple) == set(measure.VCTL_BUDGETS_MV)
+
+
+def test_osc_prints_vctl_ripple_when_saved(osc_case, capsys):
+    waves, _ = osc_case("osc_known_pair.toml")
+    f_hz = measure.frequency_hz(waves.t, waves.iout)
+    waves.vctl = 0.55 + 0.2e-3 * np.sin(4 * np.pi * f_hz * waves.t)
+    figures = osc.osc_figures(waves, need_ready=False)
+    assert figures["vctl_2f0_mv"] == pytest.approx(0.2, abs=5e-3)
+    assert figures["vctl_1f0_mv"] < 0.01 and figures["vctl_4f0_mv"] < 0.01
+    err = capsys.readouterr().err
+    assert "vctl ripple" in err and "budget 0.25 mV" in err and "=" not in err

@@ -507,3 +507,15 @@ The .ci/run of commit d276569, on a clean clone with an empty HOME, took 21.5 mi
 | all | | | 93 | 132.5 | |
 
 The run stays 1.5 minutes over the 20 minutes aimed at and about 30 CPU minutes over 100. What remains is named here. The faults take 8.1 minutes because signoff runs each fault's benches two at a time, so the two code-bus faults run the model bench at tt and ss and then at ff, about 4 minutes each (model search, fits near the code at three conditions and one transistor transient). section_ac is the largest sum at 45 CPU minutes for its 60 mismatch runs, about 45 s each. trim holds 19 CPU minutes, of which the model search of each corner is about 2 and its eleven 60 us transients at 10 ns the rest. On a machine with 2 cores the run needs about 70 minutes of CI's 120.
+
+## 36 Amplitude loop on both phases, figures before the new detector
+
+The detector of the amplitude loop is to sense both phases (plan, section 7). Before it changes, the distortion of each output and the ripple at vctl were read on the design as it stands, so that the same figures can be compared after it. THD, HD2 and HD3 of each output come from the osc waveforms of the CI run of commit d276569 (extracted core, other blocks schematic), read again with the project's own harmonics over the last 10 us. The components of vctl are from `signoff sim signoff/kaza_quad.toml osc` at each corner after osc began to save vctl, whose every other figure matched that CI run to its printed digits.
+
+| Corner | I THD (dBc) | I HD2 | I HD3 | Q THD | Q HD2 | Q HD3 | vctl at f0 (mV) | at 2 f0 | at 4 f0 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -45.55 | -47.52 | -49.94 | -46.97 | -51.29 | -48.99 | 0.290 | 0.030 | 0.0005 |
+| ss | -39.31 | -40.74 | -44.85 | -43.96 | -61.20 | -44.08 | 0.221 | 0.013 | 0.0006 |
+| ff | -42.87 | -43.07 | -56.61 | -34.35 | -34.42 | -52.89 | 0.816 | 0.065 | 0.0028 |
+
+With the detector's poles near 320 and 430 kHz the ripple at 2 f0 and 4 f0 is far inside its budget (0.25 mV), and the f0 term, which comes from the DC at the one sensed input, is the largest at every corner and nears its 1 mV budget at ff. The worst THD is set by HD2 of one output at ss (I) and ff (Q) and by HD3 at tt.
