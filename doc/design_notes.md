@@ -519,3 +519,15 @@ The detector of the amplitude loop is to sense both phases (plan, section 7). Be
 | ff | -42.87 | -43.07 | -56.61 | -34.35 | -34.42 | -52.89 | 0.816 | 0.065 | 0.0028 |
 
 With the detector's poles near 320 and 430 kHz the ripple at 2 f0 and 4 f0 is far inside its budget (0.25 mV), and the f0 term, which comes from the DC at the one sensed input, is the largest at every corner and nears its 1 mV budget at ff. The worst THD is set by HD2 of one output at ss (I) and ff (Q) and by HD3 at tt.
+
+## 37 Amplitude-loop probe at the OTA input, not kept
+
+Design review R41 expects the agc bench's injection at vctl to read the margin high once the crossover rises, because the impedance ratio there (about 30 at 35 kHz) falls with frequency. The probe was moved, in a copy of the project, to the node between the detector's filter (vpk) and kq_ota's input, where the filter resistor looks back at about 1 MOhm and the OTA and window inputs forward at over 100 MOhm, with five 2 mV tones at the same frequencies. `signoff sim signoff/kaza_quad.toml agc` at each corner on the extracted core read as below, against the probe at vctl in the CI run of commit d276569.
+
+| Corner | Probe at vctl: crossover, margin | Probe at the OTA input: crossover, margin |
+|---|---|---|
+| tt | 37.4 kHz, 64.1 deg | 39.6 kHz, 61.2 deg |
+| ss | 48.4 kHz, 66.8 deg | 48.9 kHz, 66.9 deg |
+| ff | 21.1 kHz, 82.2 deg | 19.9 kHz, 100.2 deg |
+
+At tt the reading fell by 3 deg, close to what R41 computes for the impedance ratio. At ff it did not hold together. The lowest tone (12.5 kHz) read -53 deg at 2 mV, -25 deg at 1 mV, and at 0.5 mV |T| stayed under 1 at every tone, while the probe at vctl reads -85 deg there. The reading at the OTA input thus depends on the probe's size at ff, which points at a path that sees the probe directly at that node and is not linear at that level, such as the overshoot pull-down or the window comparators that read the same node. That was not run down, and the reading was not trusted. The probe stays at vctl, where today's crossover keeps the ratio near 30. The injection point is to be settled with the new detector, whose faster crossover is what R41 concerns.
