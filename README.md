@@ -142,7 +142,7 @@ The benches are listed below. Each is a plain ngspice deck under benches/, and t
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| osc | the whole macro at the corner with kq_ctrl under Icarus (d_cosim), which writes en and the code at 1 us, disables at 66 us and enables again at 71 us | amplitude, match, THD with its second and third harmonic, output DC, start-up, overshoot, settling to 1 %, envelope ripple, supply current, I-to-Q angle, printed only for a sustained oscillation, and ready after the second enable less the settling to 1 % |
+| osc | the whole macro at the corner with kq_ctrl under Icarus (d_cosim), which writes en and the code at 1 us, disables at 66 us and enables again at 71 us | amplitude, match, THD with its second and third harmonic, output DC, start-up, overshoot, settling to 1 %, envelope ripple, supply current, I-to-Q angle, printed only for a sustained oscillation, ready after the second enable less the settling to 1 %, and vctl's components at f0, 2 f0 and 4 f0 beside their budgets (1, 0.25 and 0.25 mV, no row yet) |
 | section_ac | kq_core with the loop broken at a_in, loaded as the closed loop (the spare outputs into kq_peak and its replica, a_in into a replica of section B's x- stack, b_out into a replica section with the drawn input's 308 fF), code and vctl searched for zero phase and unity gain, 20 mismatch samples | I-to-Q angle and amplitude match, parasitic pull at codes 0 and 63, FVF input impedance of both sections at 1 MHz |
 | loops | FVF loops broken at the M2 and M3 gates, with the drawn core's capacitance at ap, an, pin and nin, and the vref buffer broken at its input | worst phase margin |
 | agc | as osc, with a five-tone voltage probe between the OTA output and vctl | amplitude-loop crossover and phase margin |
