@@ -9,8 +9,7 @@ from pathlib import Path
 
 from kaza_quad.constants import ROOT
 from kaza_quad.decks import DeckError, bench_main, plain
-from kaza_quad.measure import (VCTL_BUDGETS_MV, MeasurementError, frequency_hz, load_osc, measure_osc,
-                               measure_ready, vctl_ripple_mv)
+from kaza_quad.measure import VCTL_BUDGETS_MV, MeasurementError, load_osc, measure_osc, measure_ready, vctl_ripple_mv
 from kaza_quad.model import run_at_code
 
 OSC_DECK      = ROOT / "benches" / "osc.sp"
@@ -30,7 +29,7 @@ def osc_figures(waves, need_ready):
     while disabled, its figures are left out and the others still stand."""
     figures = measure_osc(waves)
     if waves.vctl is not None:
-        ripple = vctl_ripple_mv(waves.t, waves.vctl, frequency_hz(waves.t, waves.iout))
+        ripple = vctl_ripple_mv(waves.t, waves.vctl, figures["freq_mhz"] * 1e6)
         for k, value in ripple.items():
             figures[f"vctl_{k}f0_mv"] = value
         print(plain("osc: vctl ripple " + ", ".join(f"{ripple[k]:.3g} mV at {k} f0 (budget {VCTL_BUDGETS_MV[k]:g} mV)"
