@@ -65,7 +65,7 @@ flow: $(STAMP)
 # still leaves its values, so the table shows misses too.
 results: $(STAMP) layout
 	mkdir -p build/results
-	for bench in osc section_ac loops agc trim powerup model logic flow; do \
+	for bench in osc section_ac top_ac loops agc trim powerup model logic flow; do \
 	  signoff sim $(CONFIG) $$bench; \
 	  cp build/signoff/kaza_quad.sim.$$bench/spec/values.csv build/results/$$bench.csv || exit 1; \
 	done

@@ -22,6 +22,7 @@ ROWS = (
     ("freq_untrimmed",     f"untrimmed frequency error (reset code {RESET_CODE})", "trim", "abs"),
     ("iq_phase",           "I-to-Q angle, 20 mismatch samples",   "section_ac", "dev90"),
     ("amp_match_mismatch", "amplitude match, 20 mismatch samples", "section_ac", "max"),
+    ("amp_match_macro",    "amplitude ratio on kq_top, mean and 3 sigma of 30 samples", "top_ac", "abs"),
     ("function",           "I-to-Q angle, whole macro",           "osc",        "dev90"),
     ("amp_i",              "I amplitude",                         "osc",        "dev50"),
     ("amp_q",              "Q amplitude",                         "osc",        "dev50"),
@@ -87,7 +88,7 @@ def read_values(paths):
 # "layout" when the drawn block is simulated alone.
 NETLIST_LABELS = {"layout": "extracted"}
 CORE_EXTRACTED = "extracted core, other blocks schematic"
-CORE_BENCHES = {"osc", "section_ac", "agc", "trim", "powerup"}  # loops runs copies of devices, not the core
+CORE_BENCHES = {"osc", "section_ac", "top_ac", "agc", "trim", "powerup"}  # loops runs copies of devices, not the core
 
 # Rows whose figure comes from the model, the RTL or the routed logic
 ROW_SOURCES = {

@@ -15,7 +15,7 @@ OWN_SEARCH = re.compile(r"^\s*(set|let)\s+(clo|chi|vlo|vhi|search_low|search_hig
                         re.M)
 
 
-@pytest.mark.parametrize("deck", ["section_ac.sp", "core_ac.sp", "section_hd.sp", "model_ac.sp"])
+@pytest.mark.parametrize("deck", ["section_ac.sp", "core_ac.sp", "section_hd.sp", "model_ac.sp", "top_ac.sp"])
 def test_deck_sources_the_one_search(deck):
     text = (BENCHES / deck).read_text()
     assert text.count("source $ROOT/benches/loop_search.ctl") >= 2
