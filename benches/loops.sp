@@ -51,15 +51,15 @@ XR1     in     r1     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR1
 XR2     r1     r2     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR2
 XR3     r2     r3     0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR3
 XR4     r3     pin    0      rppd   w=1u   l=15.2u         $ copy kq_allpass.XR4
-XC      in     nin    cap_cmim w=62.4u l=62.4u             $ area of kq_allpass's 73 fixed units
+XC      in     nin    cap_cmim w=60.2u l=60.2u             $ area of kq_allpass's 68 fixed units
 Xbank   in     nin    code5  code4  code3  code2  code1  code0  0      kq_trim_bank
 Cin     in     0      30f
 
 * Previous section's push-pull output, gates held by 20 uA diodes
 XMXp    in     dp     vdd    vdd    sg13_lv_pmos w=30u l=1.5u ng=3 $ copy kq_allpass.XMXp
-XMXn    in     dn     0      0      sg13_lv_nmos w=30u l=1.5u ng=3 $ copy kq_allpass.XMXn
+XMXn    in     dn     0      0      sg13_lv_nmos w=45u l=2.25u ng=3 $ copy kq_allpass.XMXn
 XDp     dp     dp     vdd    vdd    sg13_lv_pmos w=30u l=1.5u ng=3
-XDn     dn     dn     0      0      sg13_lv_nmos w=30u l=1.5u ng=3
+XDn     dn     dn     0      0      sg13_lv_nmos w=45u l=2.25u ng=3
 Idp     dp     0      20u
 Idn     vdd    dn     20u
 
@@ -110,7 +110,7 @@ Cnin    nin    0      394f                                 $ nin, 207 fF to vss 
 * ------------------------------------------------------------------------------
 * z node
 * ------------------------------------------------------------------------------
-XRz     z      vref   0      rppd   w=1u   l=43.1u         $ copy kq_allpass.XRz
+XRz     z      vref   0      rppd   w=1u   l=42.1u         $ copy kq_allpass.XRz
 XMa     vdd    z      sa     0      sg13_lv_nmos w=20u l=1u ng=2 $ copy kq_allpass.XMa
 XMta    sa     vctl   ta     0      sg13_lv_nmos w=2u l=1u $ copy kq_allpass.XMta
 XRta    ta     0      0      rppd   w=1u   l=30u           $ copy kq_allpass.XRta

@@ -81,7 +81,7 @@ Vlbq    lbq   half  0
 * ------------------------------------------------------------------------------
 * The same R, fixed C and bank unit as the sections, read alone, so the pull
 * is taken against this corner's own R and C. R is XR's four segments; the
-* fixed C is 73 bank units, so it is read as 73 times the lone unit.
+* fixed C is 68 bank units, so it is read as 68 times the lone unit.
 Vpr     pr   0  dc 0 ac 1
 XRp1    pr   rp1  0  rppd w=1u l=15.2u
 XRp2    rp1  rp2  0  rppd w=1u l=15.2u
@@ -231,7 +231,7 @@ let amp_match_pct = 100*(r - 1)
 ac lin 1 1meg 1meg
 let rlone = 1/mag(i(vpr))
 let cunit = mag(i(vpu))/(2*pi*1e6)
-let cfixed = 73*cunit
+let cfixed = 68*cunit
 let fideal0 = 1/(2*pi*rlone*cfixed)
 let fideal63 = 1/(2*pi*rlone*(cfixed + 63*cunit))
 let pull_code0_pct = 100*($f0/fideal0 - 1)

@@ -75,13 +75,12 @@ Vlq     lq      half    0
 * KLU and no plain Newton start as in section_ac. With the DC path closed the
 * operating point at ss often failed gmin and source stepping, and ngspice's
 * fallback, a transient from zero, let the loop oscillate and took one moment
-* of it as the operating point (loop_a 0.15 V off its rest). 100 GOhm from
-* every node to ground lets gmin stepping converge in all but a few analyses,
-* and draws at most 13 pA. A fallback during the search can only misplace the
-* code or vctl, which moves the ratio little once the square-root correction
-* below is applied, and the check after the search catches one at the point
-* read.
-.option klu noopiter rshunt=1e11
+* of it as the operating point (loop_a 0.15 V off its rest). 10 GOhm from
+* every node to ground lets gmin stepping converge, and draws at most 0.13 nA.
+* At 100 GOhm two of 30 samples at ss still fell back during the search, and
+* one of them ended 6 % off unity loop gain. The check after the search
+* catches a fallback at the point read.
+.option klu noopiter rshunt=1e10
 
 .control
 set num_threads=1

@@ -14,11 +14,10 @@ XR1   in   r1   vss  rppd w=1u l=15.2u                 $ 16 kOhm in all, 60.8 sq
 XR2   r1   r2   vss  rppd w=1u l=15.2u                 $ second segment of XR
 XR3   r2   r3   vss  rppd w=1u l=15.2u                 $ third segment of XR
 XR4   r3   pin  vss  rppd w=1u l=15.2u                 $ fourth segment of XR
-* The fixed C is 73 bank units (80 fF each, 5.84 pF), so that it shares one
+* The fixed C is 68 bank units (80 fF each, 5.44 pF), so that it shares one
 * common-centroid array with both trim banks. The drawn core adds about 0.3 pF
-* at in and more on the open bank nets, so 73 units trim the extracted core
-* near code 25 at tt, where 83 units did on the schematic. XCap and XCan
-* lowered f0 by two codes, so two units were taken out.
+* at in and more on the open bank nets, and the larger NMOS mirrors add delay,
+* so 68 units trim the extracted core near code 26 at tt.
 XC_0   in   nin       cap_cmim w=7.3u l=7.3u
 XC_1   in   nin       cap_cmim w=7.3u l=7.3u
 XC_2   in   nin       cap_cmim w=7.3u l=7.3u
@@ -87,11 +86,6 @@ XC_64  in   nin       cap_cmim w=7.3u l=7.3u
 XC_65  in   nin       cap_cmim w=7.3u l=7.3u
 XC_66  in   nin       cap_cmim w=7.3u l=7.3u
 XC_67  in   nin       cap_cmim w=7.3u l=7.3u
-XC_68  in   nin       cap_cmim w=7.3u l=7.3u
-XC_69  in   nin       cap_cmim w=7.3u l=7.3u
-XC_70  in   nin       cap_cmim w=7.3u l=7.3u
-XC_71  in   nin       cap_cmim w=7.3u l=7.3u
-XC_72  in   nin       cap_cmim w=7.3u l=7.3u
 
 * ------------------------------------------------------------------------------
 * Follower gate bias
@@ -129,7 +123,7 @@ XMPc  z    nm   vdd  vdd  sg13_lv_pmos w=80u l=2u ng=8 $ Ib + In out of z, so Iz
 * ------------------------------------------------------------------------------
 * z node
 * ------------------------------------------------------------------------------
-XRz   z    vref vss  rppd w=1u l=43.1u                 $ 11.2 kOhm, z swing 105 mV peak
+XRz   z    vref vss  rppd w=1u l=42.1u                 $ 10.9 kOhm, unity loop gain at the tail half of 11 uA (tt)
 
 * ------------------------------------------------------------------------------
 * Degenerated pair with split tails
@@ -147,44 +141,49 @@ XRtb  tb   vss  vss  rppd w=1u l=30u                   $ as XRta
 * Pair loads and output copies
 * ------------------------------------------------------------------------------
 * The VT mismatch of these copies sets each section's gain to x+ and xo, and
-* so the I-to-Q amplitude match. They run at W/L 20 with 45 um2 per 30 um
-* copy, which cuts that mismatch by a third against 20 um2 at the same gm/ID.
-* Four times the area halves it, but its gate capacitance cost 2.4 dB of THD
-* at tt. The added delay lowers f0 by about 5 %, which the smaller fixed C
-* takes back.
+* so the I-to-Q amplitude match. The NMOS diodes and copies, in weak
+* inversion where 1 mV moves a copy by 3 to 4 %, set most of it. Their diode
+* takes four times the pair side current on four times the width, so its own
+* mismatch halves and c1 and c2 stay fast enough to keep the second harmonic
+* of the x+ and xo halves cancelling. All NMOS of the chain are 2.25 um long
+* at W/L 20, 2.25 times the area at the same inversion. A lower W/L would move
+* the x+ copies towards moderate inversion at ff and raise their HD2.
 XML1  d1   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1, low VSG keeps the pair saturated; 45 um2 per copy for gain match
 XML2  d2   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2
-XMC1  c1   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1 into the NMOS diode for x+ and xo
-XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2 into the NMOS diode for x-
-XMN1  c1   c1   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ gm/ID near 18, saturated at 0.19 V; 45 um2 for gain match
-XMN2  c2   c2   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ as XMN1
+XMC1  c1   d1   vdd  vdd  sg13_lv_pmos w=120u l=1.5u ng=12 $ four times i1 into the NMOS diode for x+ and xo
+XMC2  c2   d2   vdd  vdd  sg13_lv_pmos w=120u l=1.5u ng=12 $ four times i2 into the NMOS diode for x-
+XMN1  c1   c1   vss  vss  sg13_lv_nmos w=180u l=2.25u ng=12 $ four copy widths at 4 i1, 405 um2
+XMN2  c2   c2   vss  vss  sg13_lv_nmos w=180u l=2.25u ng=12 $ as XMN1
 
 * Cascode gates
 * vcn holds the copies under the xo cascode at the diode's own VDS. vcl sits
-* lower, so the x+ and x- cascodes stay saturated while the next input node
-* swings down to 0.19 V.
+* lower, so the x+ and x- cascodes keep some headroom while the next input
+* node swings down to 0.19 V. Near 0.11 V of VDS the x+ and x- copies lose
+* several percent of their current through their own gds at ff and 85 C, and
+* the pair's common-mode current then sets x+ below x-, so vcl holds them at
+* 0.15 V (ff) to 0.19 V (ss).
 XMPk  vcn  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMKc  vcn  vcn  vk   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica, 1 uA/um as the cascodes
-XMKd  vk   vk   vss  vss  sg13_lv_nmos w=10.5u l=1.5u     $ mirror replica, 0.47 uA/um at L 1.5 um as XMN1
+XMKd  vk   vk   vss  vss  sg13_lv_nmos w=15.75u l=2.25u   $ mirror replica, 5 uA near the density of XMN1
 XMPl  vcl  bias vdd  vdd  sg13_lv_pmos w=2u  l=2u      $ 5 uA
 XMLc  vcl  vcl  vl   vss  sg13_lv_nmos w=5u  l=0.5u    $ cascode replica
-XRl   vl   vss  vss  rppd w=0.5u l=41u                 $ 21 kOhm, copies at 0.11 V VDS
+XRl   vl   vss  vss  rppd w=0.5u l=53u                 $ 27 kOhm, copies at 0.15 to 0.19 V VDS
 
 * x+ = i2 - i1, non-inverting since Iz = In - Ip
 * Both loop outputs carry the same cascode, so their output resistance
 * against the next section's R and C is the same and the two gains match.
 XMXp  xp   d2   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i2 out
 XMXk  xp   vcl  xk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
-XMXn  xk   c1   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ i1 in
+XMXn  xk   c1   vss  vss  sg13_lv_nmos w=45u l=2.25u ng=3 $ i1 in
 
 * x- = i1 - i2
 XMYp  xn   d1   vdd  vdd  sg13_lv_pmos w=30u l=1.5u ng=3 $ i1 out
 XMYk  xn   vcl  yk   vss  sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode
-XMYn  yk   c2   vss  vss  sg13_lv_nmos w=30u l=1.5u ng=3 $ i2 in
+XMYn  yk   c2   vss  vss  sg13_lv_nmos w=45u l=2.25u ng=3 $ i2 in
 
 * xo = 5 (i2 - i1), in phase with x+, on its own branch
 XMOp  xo   d2   vdd  vdd  sg13_lv_pmos w=150u l=1.5u ng=15 $ 5 times XML2
 XMOk  xo   vcn  ok   vss  sg13_lv_nmos w=100u l=0.5u ng=10 $ cascode
-XMOn  ok   c1   vss  vss  sg13_lv_nmos w=150u l=1.5u ng=15 $ 5 times XMN1
+XMOn  ok   c1   vss  vss  sg13_lv_nmos w=225u l=2.25u ng=15 $ 5 times XMXn
 
 .ends kq_allpass

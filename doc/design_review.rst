@@ -5,7 +5,7 @@ kaza-quad design review
 1 Findings
 ==========
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan, and a second time later by reading the plan against the specification. The table below holds each finding that a worked case showed, its severity, the fix and the test or run that covers it. R11 and R12 come from the second reading, in which nothing was simulated. R13 to R19 come from a review of the first working macro, made by reading its netlists and the whole-macro waveforms of one CI run at tt, ss and ff, whose mechanisms were estimates until a bench showed them. R28 to R33 come from a review of the built macro (core drawn and extracted, model, kq_ctrl and its flow), made by running the sign-off once on a clean clone and reading its waveforms, netlists and logs.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan, and a second time later by reading the plan against the specification. The table below holds each finding that a worked case showed, its severity, the fix and the test or run that covers it. R11 and R12 come from the second reading, in which nothing was simulated. R13 to R19 come from a review of the first working macro, made by reading its netlists and the whole-macro waveforms of one CI run at tt, ss and ff, whose mechanisms were estimates until a bench showed them. R28 to R33 come from a review of the built macro (core drawn and extracted, model, kq_ctrl and its flow), made by running the sign-off once on a clean clone and reading its waveforms, netlists and logs. R42 comes from a bench that opens the loop inside kq_top.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,11 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - medium
      - The distortion work checks its mechanism against the asymmetry.
      - section_hd at ff: x+ reads 7 to 8 dB worse in HD2 than x-, and about half of it goes with the next input's swing (design notes, entry 28). osc prints only the worse output, so the closed-loop split is not covered by a row.
+   * - R42
+     - On kq_top itself, mean and three sigma of the I-to-Q amplitude ratio reached 3.5 % (ss) and 3.1 % (ff).
+     - medium
+     - Larger NMOS mirrors at four-times diode current, higher vcl.
+     - top_ac, row amp_match_macro (design notes, entry 38).
 
 2 Review of the proposed allpass changes
 ========================================

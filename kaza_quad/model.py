@@ -200,6 +200,9 @@ def fit_structure(sweeps, name, r_ohm, held=None):
     start[0] = -1.0 if np.real(_section_data(sweeps[min(sweeps)], name)[0][0]) > 0 else 1.0
     x, _ = solve(structure, start[free], STRUCTURE_EVALUATIONS)
     section = parameters(x)
+    if "coff" not in held and section["coff"] < 0:
+        # no stable model has a negative capacitance per open unit
+        return fit_structure(sweeps, name, r_ohm, held=dict(held, coff=0.0))
     bad = [key for key in POSITIVE if not section[key] >= 0]
     if bad:
         raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")
@@ -212,6 +215,29 @@ def fit_structure(sweeps, name, r_ohm, held=None):
     return section, capacitances
 
 
+def fit_joint(sweeps, name, r_ohm, section, weights, held=()):
+    """Every structure parameter and bank term of section a or b together,
+    from section and weights. The parameters in held keep their values."""
+    names = [key for key in STRUCTURE[:-2] if key not in held]
+    scale = np.concatenate(([SCALE[STRUCTURE.index(key)] for key in names], np.full(len(BANK_NAMES), 1e-13)))
+    fixed = {key: section[key] for key in held}
+
+    def joint(x):
+        trial = dict(fixed, r=r_ohm)
+        trial.update(zip(names, x[:len(names)] * scale[:len(names)]))
+        bank = x[len(names):] * scale[len(names):]
+        return np.concatenate([_misfit(trial, code, float(bank_terms(code) @ bank), sweep, name)
+                               for code, sweep in sweeps.items()])
+
+    start = np.concatenate(([section[key] for key in names], weights)) / scale
+    x, _ = solve(joint, start, JOINT_EVALUATIONS)
+    fitted = dict(fixed, **dict(zip(names, x[:len(names)] * scale[:len(names)])))
+    fitted = {key: fitted[key] for key in STRUCTURE[:-2]}
+    fitted["r"] = r_ohm
+    fitted.update(zip(BANK_NAMES, x[len(names):] * scale[len(names):]))
+    return fitted
+
+
 def fit_section(sweeps, name, r_ohm):
     """Fitted parameters of section a or b from the block simulation sweeps."""
     if len(sweeps) < len(BANK_NAMES) + 4:
@@ -222,20 +248,11 @@ def fit_section(sweeps, name, r_ohm):
     terms = np.array([bank_terms(code) for code in sweeps])
     weights, *_ = np.linalg.lstsq(terms, np.array(capacitances), rcond=None)
 
-    # every parameter together, from there
-    names = STRUCTURE[:-2]
-    scale = np.concatenate((SCALE[:-2], np.full(len(BANK_NAMES), 1e-13)))
-
-    def joint(x):
-        trial = dict(zip(names, x[:len(names)] * scale[:len(names)]), r=r_ohm)
-        bank = x[len(names):] * scale[len(names):]
-        return np.concatenate([_misfit(trial, code, float(bank_terms(code) @ bank), sweep, name)
-                               for code, sweep in sweeps.items()])
-
-    start = np.concatenate(([section[key] for key in names], weights)) / scale
-    x, _ = solve(joint, start, JOINT_EVALUATIONS)
-    section = dict(zip(names, x[:len(names)] * scale[:len(names)]), r=r_ohm)
-    section.update(zip(BANK_NAMES, x[len(names):] * scale[len(names):]))
+    # every parameter together, from there. A negative capacitance per open
+    # unit stopped the model's transient at ss, so it is held at zero then.
+    section = fit_joint(sweeps, name, r_ohm, section, weights)
+    if section["coff"] < 0:
+        section = fit_joint(sweeps, name, r_ohm, dict(section, coff=0.0), weights, held=("coff",))
     bad = [key for key in POSITIVE if key in section and not section[key] >= 0]
     if bad:
         raise FitError(f"section {name} fitted a negative {', '.join(bad)}, which makes no stable model")

@@ -15,7 +15,7 @@ CELLS = {
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-# Loop devices that the bench must hold. The fixed C of kq_allpass is 73
+# Loop devices that the bench must hold. The fixed C of kq_allpass is 68
 # repeated units, which the bench holds as one plate of their area.
 REQUIRED = {
     "kq_allpass": [

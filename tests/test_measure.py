@@ -203,6 +203,21 @@ def test_count_frequency_known_sine():
     assert counted == pytest.approx(f_hz, rel=1.1 / ticks)
 
 
+def test_count_frequency_record_ends_at_a_crossing():
+    # The model's table transient writes a 5 ns step. Stopped 42 ns after a
+    # rising crossing, the last crossing passes the Schmitt band at the level
+    # of the second half but not at the level of the counted cycles.
+    _, _, case = _count_case()
+    f_hz = case["freq_hz"]
+    phase = math.radians(case["phase_deg"])
+    t = np.arange(0.0, 60e-6, 5e-9)
+    crossings = (np.arange(200) - phase / (2 * math.pi)) / f_hz
+    end = crossings[crossings < t[-1] - 1e-6][-1] + 42e-9
+    t = t[t <= end]
+    x = case["offset_ua"] * 1e-6 + case["amp_ua"] * 1e-6 * np.sin(2 * math.pi * f_hz * t + phase)
+    assert count_frequency(t, x) == pytest.approx(f_hz, rel=1e-3)
+
+
 def test_count_frequency_other_reference():
     t, x, case = _count_case()
     assert count_frequency(t, x, f_ref_hz=96e6) == pytest.approx(case["freq_hz"], rel=1e-3)

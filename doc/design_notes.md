@@ -531,3 +531,30 @@ Design review R41 expects the agc bench's injection at vctl to read the margin h
 | ff | 21.1 kHz, 82.2 deg | 19.9 kHz, 100.2 deg |
 
 At tt the reading fell by 3 deg, close to what R41 computes for the impedance ratio. At ff it did not hold together. The lowest tone (12.5 kHz) read -53 deg at 2 mV, -25 deg at 1 mV, and at 0.5 mV |T| stayed under 1 at every tone, while the probe at vctl reads -85 deg there. The reading at the OTA input thus depends on the probe's size at ff, which points at a path that sees the probe directly at that node and is not linear at that level, such as the overshoot pull-down or the window comparators that read the same node. That was not run down, and the reading was not trusted. The probe stays at vctl, where today's crossover keeps the ratio near 30. The injection point is to be settled with the new detector, whose faster crossover is what R41 concerns.
+
+## 38 Amplitude match on kq_top under mismatch
+
+section_ac breaks the loop at a replica load, and it read the systematic part of the I-to-Q amplitude match at ff as 0.35 %, where the whole macro at the same corner read 1.17 %. benches/top_ac.sp runs kq_top's own instances with section B's x- reaching loop_a through a 0 V source, so the DC path round the loop stays closed and every node carries the macro's load. The search runs on the current loop gain, a voltage injection at the point found gives Middlebrook's double-injection loop gain, and I over Q is taken to unity loop gain by the square root of the gain left, because it scales as one over the gain of a section. The project row amp_match_macro holds the mean and three sigma of the signed ratio over 30 fixed-seed samples at ss and ff. On the design of entry 26 it read -3.30 to 3.50 % at ss and -0.95 to 3.14 % at ff (extracted core, sigma 1.13 and 0.68 %, mean +1.10 % at ff), against 3 %.
+
+Three things were needed before the bench read the loop alone. With the detector left to itself, its hold rests near the window's threshold without a signal, and the linearised rectifier carried the loop signal through kq_ota into bias, so the loop gain jumped by up to 3.5 % between vctl steps of 2 mV. The hold is now kept at vset and vctl is set through 1 H, as the settled amplitude loop keeps both. At ss the operating point often fell back to ngspice's transient, in which the closed loop oscillates, and one sample read -7.1 % from such a moment. 10 GOhm from every node to ground (rshunt) lets gmin stepping converge, and the bench checks after its search that loop_a rests within 50 mV of section A's p input. The current and the double-injection loop gains agreed within 0.01 % at ff.
+
+A sensitivity run located the cause. It offset the gate of each MOS of both sections by 1 mV in turn on the schematic, read I over Q at the nominal code and vctl, and weighted each change by the kit's sigma of VT for that device (3.9 and 2.2 mV um for NMOS and PMOS). It gave 1.075 % at ss and 0.677 % at ff for VT alone, close to the extracted core's 1.13 and 0.68 %. At ss the NMOS diodes XMN1 and XMN2 and their copies XMXn, XMYn and XMOn gave about 80 % of the variance. They run in weak inversion at -40 C, where 1 mV moves a copy's current by 3 to 4 %, and section B's XMN1 counts twice, because it moves B's xo and not B's loop output. At ff the x+ and x- copies sat at 0.11 to 0.13 V of VDS, about four kT/q at 85 C, and lost about 8 % of their current through their own gds against the cascode. The pair's drain currents carry a common-mode part of about 8 % of the differential one, which the unequal PMOS and NMOS halves of each output turn into a gain that differs between x+ and x- by 2 %. That is the systematic +1 % at ff.
+
+The attempts are listed below. Each was run on the extracted core, with `signoff sim signoff/kaza_quad.toml top_ac --corner ss|ff --samples 30` and `osc --corner tt|ss|ff` on a copy of the project. The THD before was -45.55, -39.31 and -34.35 dBc (CI run of commit d276569).
+
+| Attempt | Change | VT sigma by sensitivity, ss / ff (schematic) | top_ac mean and 3 sigma, ss / ff | osc THD tt / ss / ff (dBc) | Result |
+|---|---|---|---|---|---|
+| 1 | vcl raised (XRl 21 to 27 kOhm), NMOS diodes and copies 3 um long at the same width | 0.793 / 0.486 % | -1.55 to 1.96 / -1.31 to 2.32 % | -39.29 / -37.09 / -31.61 | HD2 at tt from -47.5 to -40.4 dBc, and section_hd at tt put xo's HD2 at -46.9 against -53.2 dBc; not kept |
+| 2 | as 1, the NMOS diodes at four times the pair side current, from four-times PMOS copies | 0.666 / 0.429 % | not run | -43.73 / -39.37 / -33.18 | the copies lost less gain, so the tail at unity gain fell 5 to 8 % and the overshoot rose to 25.6 % (tt) and 26.5 % (ss) against 25 %; ff THD 1.2 dB worse; not kept |
+| 3 | as 2, Rz 11.2 to 10.9 kOhm | 0.619 / 0.449 % | not run | -44.70 / -40.79 / -33.09 | ff THD 1.3 dB worse, led by HD2 of Q, and section_hd at ff put x+ at -32.5 against -34.4 dBc; not kept |
+| 4 | as 3, NMOS chain 2.25 um long at W/L 20, fixed C from 73 to 68 units | 0.677 / 0.413 % | -2.09 to 2.08 / -1.03 to 1.60 % | -44.57 / -40.38 / -34.17 | kept |
+
+The fixed C lost five units because the larger mirrors lowered f0 by about five codes, and the model search at ss then reached code 59, where the count stopped (below). With 68 units the trim codes are 26, 10 and 51 at tt, ss and ff.
+
+Two faults of the tools were met on the way and fixed. The model fit gave section A at ss a capacitance per open bank unit of -9.5e-18 F, and the model's transient then stopped at enable with 'timestep too small'. A negative value is now held at zero and the rest fitted again, which left a residual of 0.39 %. The reciprocal counter failed where a record ended a few steps after a rising crossing, because that crossing passed the Schmitt band at the level of the second half but not at the level of the counted cycles. It now ends one crossing earlier in that case, and tests/test_measure.py holds such a record.
+
+The design kept costs supply current. Each diode branch carries four times its pair side, so the supply current at tt rose from 0.736 to 0.895 mA against the specification's 1.0 mA. The FVF input resistance at ff rose from 332 to 363 Ohm over 20 samples (9 %), and from 312 to 336 Ohm without mismatch (`section_ac --corner ff --samples 0` before and after), although no FVF device changed. The cause was not run down, and that row stays in signoff/pending. The THD at ss now meets -40 dBc, and at ff it reads 0.2 dB worse than before. Attempt 4's sign-off figures are those of the README's results table.
+
+With the trim codes of attempt 4 (26, 10 and 51) the reversed code bus of entry 31 runs the transistors at codes 22 and 20 at tt and ss, inside the model bench's range, and a fault run (`signoff run signoff/kaza_quad.toml --only faults` on a copy of the project) failed model_agreement with 2.89 % at tt and 10.3 % at ss, so the fault is caught again and its row left signoff/pending. At ff the code 51 reads the same in both bit orders.
+
+The two crossings in signoff/pending were run again on attempt 4's extracted core. At ff, 85 C and 1.14 V with bcs passives (`signoff sim signoff/kaza_quad.toml osc --corner ff --at vdd=1.14`) the bench now gives figures: code 51, 46.1 uA, THD -33.1 dBc, start-up 20.1 us, overshoot 6.5 % and settling to 1 % after 45.1 us, against 40 us. With wcs passives (the osc command pointed at a header with res_wcs and cap_wcs) it reads code 7, 49.4 uA, THD -34.8 dBc, overshoot 0.02 % and settling 30.1 us.
