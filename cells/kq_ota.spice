@@ -93,11 +93,13 @@ XMKz  kq     enb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u   $ kq to vss while di
 * Preset window
 * ------------------------------------------------------------------------------
 * The window closes once vpk passes ht, about 0.2 vset, and opens again only
-* while vpk lies below ht1, about 0.15 vset. Without oscillation vpk stays
-* below ht1 (45 mV at ff, where the detector's standing currents leave an
-* offset), so the window opens as soon as bias is up, whatever the order of en
-* and the supply. The detector reads a fast-growing envelope about 1.5 us
-* late, so the release level is low.
+* while vpk lies below ht1, about 0.15 vset. kq_peak empties vpk while en is
+* low, so the window opens at every enable. With en held high while vdd
+* ramps, the detector's standing currents can carry vpk past ht before the
+* loop runs. At ff vpk falls below ht1 again by the end of a 10 us ramp and
+* the window opens, but through a 50 us ramp it stays above ht1 and the
+* integrator alone brings vctl up. The detector reads a fast-growing envelope
+* about 1.5 us late, so the release level is low.
 XMWc  sw     bias vdd    vdd  sg13_lv_pmos w=0.5u l=8u      $ about 0.4 uA
 XMWa  wa     inn  sw     vdd  sg13_lv_pmos w=2u   l=2u      $ vpk side
 XMWb  tm     ht   sw     vdd  sg13_lv_pmos w=2u   l=2u      $ against ht

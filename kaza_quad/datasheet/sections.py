@@ -131,6 +131,17 @@ def pins(sheet):
 # 3 Operating conditions
 # ------------------------------------------------------------------------------
 
+# Runs of the powerup deck with its ramp and record lengthened, made once by
+# hand on the extracted core and recorded in the design notes, entry 18
+POWER_UP_RAMPS = (
+    "With en held high while vdd ramps, start-up is held at every corner for a 10 us ramp by the rows "
+    "powerup_startup and powerup_function. Ramps of 50 us at tt, ss and ff and of 100 us at ff were run once "
+    "outside CI on the extracted core, and reached 90 % of the amplitude 5.6, 8.1, 6.8 and 5.4 us after the ramp "
+    "(design notes, entry 18). No slower ramp was run, so with a slower supply en is raised only once vdd is "
+    "within range, as kq_ctrl does from reset."
+)
+
+
 def operating_conditions(sheet):
     corners = sheet.main.corners
     rows = [[corner["name"], corner.get("process", ""), number(corner["vdd"]), number(corner["temp"]),
@@ -147,6 +158,7 @@ def operating_conditions(sheet):
         "",
         table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors", "Bipolars"], rows),
     ]
+    lines += ["", POWER_UP_RAMPS]
     core_names = [corner["name"] for corner in sheet.core.corners]
     if sheet.core.corners != corners:
         lines += ["", f"The core alone is judged at {words(core_names)}, with the conditions of its own limits."]

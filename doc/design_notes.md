@@ -223,7 +223,7 @@ The amplitude loop used to preset vctl and c from nine beta-multiplier units for
 
 The detector reads a fast-growing envelope about 1.5 us late (vpk at 0.73 vset while the envelope was 1.4 times its final value at tt), and at release vctl stood 45 to 80 mV above its operating point, so any release on vpk near 0.8 vset came too late. The preset now works as follows.
 
-- A latch holds the window open from enable until vpk passes ht (2.7 uA into 32 kOhm, about 0.2 vset), and opens it again only if vpk falls below ht1 (about 0.15 vset, above the 45 mV that vpk shows without oscillation at ff). While en is low the latch is forced open. vpk is zero at every enable and below ht1 at power-up, so the window opens once bias is up whatever the order of en and the supply, and no timer is left.
+- A latch holds the window open from enable until vpk passes ht (2.7 uA into 32 kOhm, about 0.2 vset), and opens it again only if vpk falls below ht1 (about 0.15 vset, above the 45 mV that vpk shows without oscillation at ff). While en is low the latch is forced open. vpk is zero at every enable, so the window opens at each enable, and no timer is left. At power-up with en held high it opens only if vpk lies below ht1 once bias is up, which the paragraph on the powerup bench below bounds.
 - Inside the window vctl is held at p (nine units, as before) and c at pc (six and a half units into a 6.9 kOhm replica), so vctl falls from p to c within about 1 us of the release. pc lies near the operating vctl at tt and below it at ss and ff.
 - The overshoot pull is proportional and acts on out rather than on c: a 2:1 pair with a dead zone above vset + 5 %, at most 70 nA, so 10 nA lowers vctl by 8 mV at once while c moves 1.3 mV/us. Its mirror sources sit at ht, so the off device sees a negative VGS and does not leak at ff and 85 C (a source at vss left the ff amplitude 7.5 % low).
 - The c switch has its body on c. With the body at vdd it passed only about 2 uA at -40 C (0.55 V of VSG and 0.6 V of body bias), and c was well short of pc when the window closed.
@@ -254,7 +254,7 @@ The final design reads as below (`signoff sim signoff/kaza_quad.toml osc --corne
 
 Before the change the same bench read 113 % and 22.9 us at tt and 61 % and 46.0 us at ff. The amplitude-loop margin on the schematic core stayed within 3 degrees of its earlier values (agc: 68.2 degrees at 38.8 kHz at tt, 91.6 at ss, 93.6 at ff), because every added path is off in steady state.
 
-benches/powerup.sp ramps vdd from 0 to the corner's supply in 10 us. en and the code come from sg13g2_buf_1 cells on a logic supply held at the corner's supply from the start, as a switched analog supply under a held register gives, so en is high before the macro has any supply. The reference current and the load return follow the ramping supply. kaza_quad/powerup.py runs the deck at the corner's trim code, applies the sustained-oscillation check and prints powerup_startup_us, the time from the end of the ramp to 90 % of the amplitude of the last 10 us. A first version of the latch re-armed below 0.05 vset and failed at ff, where vpk rests at 45 mV without oscillation (the detector's standing currents), so the window never opened. On the schematic core it reads 5.25 us (tt), 11.79 us (ss) and 14.10 us (ff), and 13.70 us at ff on the extracted core.
+benches/powerup.sp ramps vdd from 0 to the corner's supply in 10 us. en and the code come from sg13g2_buf_1 cells on a logic supply held at the corner's supply from the start, as a switched analog supply under a held register gives, so en is high before the macro has any supply. The reference current and the load return follow the ramping supply. kaza_quad/powerup.py runs the deck at the corner's trim code, applies the sustained-oscillation check and prints powerup_startup_us, the time from the end of the ramp to 90 % of the amplitude of the last 10 us. A first version of the latch re-armed below 0.05 vset and failed at ff, where vpk rests at 45 mV without oscillation (the detector's standing currents), so the window never opened. On the schematic core it reads 5.25 us (tt), 11.79 us (ss) and 14.10 us (ff), and 13.70 us at ff on the extracted core. The bench holds a 10 us ramp only. With en held high the detector's standing currents can carry vpk past ht while vdd ramps, before the loop runs. On the design of entry 38 (extracted core, powerup deck with the ramp and record lengthened, run once outside CI at ff with vpk, ht, ht1, the latch output wo and vctl saved) vpk fell below ht1 again by the end of a 10 us ramp and the window opened, while through a 50 us ramp it stayed above ht1, the window stayed closed and vctl rose on the integrator alone. Ramps of 50 us at tt, ss and ff and of 100 us at ff reached 90 % of the amplitude 5.6, 8.1, 6.8 and 5.4 us after the ramp on that design. No slower ramp was run, so the datasheet, section 3, asks a slower supply to raise en only once vdd is within range, as kq_ctrl does from reset.
 
 At the ff, 85 C, 1.14 V crossing with bcs passives the osc bench still gives no figure. The operating tail there exceeds nine preset units, so pc lies far under the operating vctl, the envelope sags to 5 uA after each enable, grows again from 30 us, overshoots by 23 % and comes within 1 % only 78 us after the second enable (schematic core, osc command pointed at a header with the crossing's sections). With wcs passives that crossing reads code 4, 50.4 uA, THD -30.6 dBc, overshoot 3.0 % and settling 17.7 us.
 

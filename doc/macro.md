@@ -51,7 +51,7 @@ The macro's pins are listed below.
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.32 V |
 | iref | input | 10 uA reference current into the macro |
-| en | input | CMOS, high runs the oscillator |
+| en | input | CMOS, high runs the oscillator. Start-up with en held high while vdd ramps is characterised for ramps of up to 100 us (datasheet, section 3), so with a slower supply en is raised only once vdd is within range |
 | code[5:0] | input | CMOS trim code, one code for both sections, frequency falls as the code rises |
 | iout, qout | output | current outputs, each into 1 kOhm returned to vdd/2 |
 
