@@ -558,3 +558,25 @@ The design kept costs supply current. Each diode branch carries four times its p
 With the trim codes of attempt 4 (26, 10 and 51) the reversed code bus of entry 31 runs the transistors at codes 22 and 20 at tt and ss, inside the model bench's range, and a fault run (`signoff run signoff/kaza_quad.toml --only faults` on a copy of the project) failed model_agreement with 2.89 % at tt and 10.3 % at ss, so the fault is caught again and its row left signoff/pending. At ff the code 51 reads the same in both bit orders.
 
 The two crossings in signoff/pending were run again on attempt 4's extracted core. At ff, 85 C and 1.14 V with bcs passives (`signoff sim signoff/kaza_quad.toml osc --corner ff --at vdd=1.14`) the bench now gives figures: code 51, 46.1 uA, THD -33.1 dBc, start-up 20.1 us, overshoot 6.5 % and settling to 1 % after 45.1 us, against 40 us. With wcs passives (the osc command pointed at a header with res_wcs and cap_wcs) it reads code 7, 49.4 uA, THD -34.8 dBc, overshoot 0.02 % and settling 30.1 us.
+
+The .ci/run of commit 44481fc on a clean clone with an empty HOME took 46 minutes of wall time and 293 CPU minutes on 8 cores, with SIGNOFF OPEN for kaza_quad (only the rows in signoff/pending) and SIGNOFF PASS for kq_core, against 21.5 and 131.5 minutes before. Each run of a bench that holds the core takes about 1.5 times as long (core_ac at tt alone: 48.8 s before and 75.7 s after, of which the four-times diode branches take about 30 % and the longer NMOS mirrors the rest), and top_ac adds 41.5 CPU minutes. The minutes of every bench, sample and fault of that run, read from its log times by `python3 -m kaza_quad.runtimes`, are below. On 2 cores the run would take about 150 minutes, beyond CI's 120, so the CPU time stays to be cut.
+
+| Configuration | Part | Bench, cell or fault | Runs | Minutes, sum | Minutes, longest |
+|---|---|---|---|---|---|
+| kaza_quad | spec | section_ac | 60 | 86.0 | 2.5 |
+| kaza_quad | spec | top_ac | 60 | 41.5 | 1.0 |
+| kaza_quad | spec | trim | 3 | 35.6 | 13.4 |
+| kaza_quad | faults | code_bits_crossed | 3 | 22.9 | 13.7 |
+| kaza_quad | faults | code_bus_reversed | 3 | 22.3 | 13.8 |
+| kaza_quad | spec | osc | 3 | 20.8 | 7.4 |
+| kaza_quad | faults | iout_from_section_b | 3 | 19.3 | 12.5 |
+| kaza_quad | spec | model | 3 | 15.5 | 6.0 |
+| kaza_quad | spec | agc | 3 | 13.9 | 4.9 |
+| kaza_quad | spec | powerup | 3 | 13.0 | 4.7 |
+| kq_core | spec | core_ac | 3 | 6.0 | 2.4 |
+| kaza_quad | spec | flow | 1 | 1.5 | 1.5 |
+| kaza_quad | spec | loops | 3 | 0.1 | 0.0 |
+| kaza_quad | faults | ready_count_short | 1 | 0.0 | 0.0 |
+| kaza_quad | spec | logic | 1 | 0.0 | 0.0 |
+| kq_core | faults | bank_b_weights_swapped | 0 | 0.0 | 0.1 |
+| all | | | 153 | 298.3 | |
