@@ -622,17 +622,17 @@ def count_frequency(t, x, f_ref_hz=REFERENCE_CLOCK_HZ, cycles=20):
     found, _ = _window_crossings(t, x, 0.5 * (t[0] + t[-1]), t[-1])
     if len(found) < cycles + 1:
         raise MeasurementError(f"{len(found)} rising crossings in the second half of the record, {cycles + 1} needed")
-    first, last = found[-cycles - 1], found[-1]
-    level = time_mean(t, x, first, last)
-    rising, _ = _window_crossings(t, x, first - 0.5 * (last - first) / cycles, t[-1], level=level)
+    def counted(first, last, stop=None):
+        half = 0.5 * (last - first) / cycles
+        level = time_mean(t, x, first, last)
+        return _window_crossings(t, x, first - half, last + half if stop is None else stop, level=level)[0]
+
+    rising = counted(found[-cycles - 1], found[-1], stop=t[-1])
 
     # A crossing a few steps before the record's end may not pass the Schmitt
     # band at the counted level, so the cycles then end one crossing earlier.
     if len(rising) < cycles + 1 and len(found) > cycles + 1:
-        first, last = found[-cycles - 2], found[-2]
-        half = 0.5 * (last - first) / cycles
-        level = time_mean(t, x, first, last)
-        rising, _ = _window_crossings(t, x, first - half, last + half, level=level)
+        rising = counted(found[-cycles - 2], found[-2])
     if len(rising) < cycles + 1:
         raise MeasurementError(f"{len(rising)} rising crossings in the counted span, {cycles + 1} needed")
     start, stop = rising[-cycles - 1], rising[-1]

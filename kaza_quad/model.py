@@ -231,8 +231,9 @@ def fit_joint(sweeps, name, r_ohm, section, weights, held=()):
 
     start = np.concatenate(([section[key] for key in names], weights)) / scale
     x, _ = solve(joint, start, JOINT_EVALUATIONS)
-    fitted = dict(fixed, **dict(zip(names, x[:len(names)] * scale[:len(names)])))
-    fitted = {key: fitted[key] for key in STRUCTURE[:-2]}
+    values = dict(fixed)
+    values.update(zip(names, x[:len(names)] * scale[:len(names)]))
+    fitted = {key: values[key] for key in STRUCTURE[:-2]}
     fitted["r"] = r_ohm
     fitted.update(zip(BANK_NAMES, x[len(names):] * scale[len(names):]))
     return fitted
